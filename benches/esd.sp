@@ -1,0 +1,48 @@
+* komet_lna supply ESD testbench
+* ==============================================================================
+* esd.sp  0.5 A pulse into the unpowered VDD of the macro
+* ==============================================================================
+* VDD has no supply during the pulse, so the deck does not use the corner's
+* vdd parameter.
+
+.include ../cells/komet_lna.sp
+
+xdut     RFIN  RFOUT  IREF  TRIM0  TRIM1  TRIM2  TRIM3  VDD  0  komet_lna
+
+* pulse into VDD, 10 ns edges and 100 ns top
+ipulse   0       VDD     pwl(0 0 10n 0.5 110n 0.5 120n 0)
+
+* RF ports
+cblock   RFIN    SOURCE  22p
+rsource  SOURCE  0       50
+rload    RFOUT   0       50
+
+* control pins
+* IREF is left open through a 0 A sink, as the unpowered reference would
+* leave it. Tied low through 1 kohm, it would turn on the DAC's pfet mirrors
+* and carry pulse current beside the clamp. The 1 Gohm bleed keeps the node
+* defined if the DAC gives it no DC path.
+iref     IREF    0       0
+rbleed   IREF    0       1g
+rtrim0   TRIM0   0       1k
+rtrim1   TRIM1   0       1k
+rtrim2   TRIM2   0       1k
+rtrim3   TRIM3   0       1k
+
+.save v(VDD) @m.xdut.xclamp.xshunt.msky130_fd_pr__nfet_01v8[id]
+.tran 0.1n 400n
+
+.control
+run
+let vdd_node = v(VDD)
+let iclamp = @m.xdut.xclamp.xshunt.msky130_fd_pr__nfet_01v8[id]
+meas tran vdd_max  max vdd_node  from=0  to=400n
+* The measured peak can differ from its sample in the last digit, so the
+* peak sample is found within 1 uV of it.
+let at_peak = vdd_node ge vdd_max-1u
+let clamp_share = vecmax(at_peak*iclamp)/0.5
+echo "vdd_peak_v = $&vdd_max"
+echo "clamp_share = $&clamp_share"
+.endc
+
+.end

@@ -1,0 +1,40 @@
+* ==============================================================================
+* komet_lna.sp  2.44 GHz receive LNA macro
+* ==============================================================================
+* The five leaves come from cells/ through the netlister or the bench, not
+* from an include here, so that sign-off can swap in their extracted views.
+
+.include ../models/lna_passives.sp
+
+.subckt komet_lna RFIN RFOUT IREF TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS
+
+* ------------------------------------------------------------------------------
+* RF input: pad and junctions form the shunt arm of the match
+* ------------------------------------------------------------------------------
+xpad    RFIN   VSS           lna_pad
+xesd    RFIN   VDD    VSS    lna_esd_diodes
+xlg     RFIN   LGOUT         lna_inductor  l=4.5n
+rg      LGOUT  GATE          0.27
+
+* ------------------------------------------------------------------------------
+* Core, load and buffer
+* ------------------------------------------------------------------------------
+xamp    GATE   SOURCE DRAIN  ICORE  ICAS  VDD  VSS  lna_amp
+xls     SOURCE VSS           lna_inductor  l=0.4n
+xld     VDD    DRAIN         lna_inductor  l=4.0n
+xbuf    DRAIN  RFOUT  IBUF   VDD    VSS   lna_buffer
+
+* ------------------------------------------------------------------------------
+* Bias and supply protection
+* ------------------------------------------------------------------------------
+xdac    IREF   TRIM0  TRIM1  TRIM2  TRIM3  ICORE  ICAS  IBUF  VDD  VSS  lna_trim_dac
+xclamp  VDD    VSS           lna_esd_clamp
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+cw_gate   GATE    VSS  10f
+cw_drain  DRAIN   VSS  15f
+cw_out    RFOUT   VSS  10f
+
+.ends komet_lna

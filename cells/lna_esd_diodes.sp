@@ -1,0 +1,15 @@
+* ==============================================================================
+* lna_esd_diodes.sp  RF input protection junctions
+* ==============================================================================
+* Twelve 10 um fingers each, drains in six shared stripes of 0.58 um, so the
+* pad sees six drain stripes on each device and the sources sit at the rails.
+
+.subckt lna_esd_diodes PAD VDD VSS
+
+* junction to VSS
+xdn  PAD  VSS  VSS  VSS  sky130_fd_pr__nfet_01v8  w=120 l=0.15 nf=12  ad=34.8 as=20.3 pd=127.0 ps=144.1   $ 120 um of junction for 1.3 A, about 60 fF
+
+* junction to VDD
+xdp  PAD  VDD  VDD  VDD  sky130_fd_pr__pfet_01v8  w=120 l=0.15 nf=12  ad=34.8 as=20.3 pd=127.0 ps=144.1   $ same width as the nfet, about 65 fF
+
+.ends lna_esd_diodes

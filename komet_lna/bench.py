@@ -1,0 +1,179 @@
+# ==============================================================================
+# bench.py  decks and ngspice runs of the command benches
+# ==============================================================================
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from komet_lna.measure import read_figures
+
+ROOT   = Path(__file__).resolve().parents[1]
+MACRO  = ROOT / "cells" / "komet_lna.sp"
+KIT_LIB = "libs.tech/combined/sky130.lib.spice"
+
+FREQUENCY_HZ = 2.44e9
+TESTER_TEMP  = 25.0
+TESTER_VDD   = 1.80
+IREF_A       = 20e-6
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Sign-off environment
+# ------------------------------------------------------------------------------
+
+def environment():
+    """Corner, header, netlist and run folder that signoff hands a command bench."""
+    names = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+             "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    return {
+        "corner":  os.environ["SIGNOFF_CORNER"],
+        "header":  header,
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "folder":  Path(os.environ["SIGNOFF_DIR"]),
+        "temp":    float(os.environ["SIGNOFF_TEMP"]),
+        "vdd":     float(os.environ["SIGNOFF_VDD"]),
+    }
+
+
+def header_at(header, temp, vdd):
+    """The corner's header with its temperature and supply replaced."""
+    lines = header.splitlines()
+    temps = [i for i, line in enumerate(lines) if re.match(r"^\s*\.temp\s", line, re.I)]
+    vdds = [i for i, line in enumerate(lines) if re.match(r"^\s*\.param\s+vdd\s*=", line, re.I)]
+    if len(temps) != 1 or len(vdds) != 1:
+        raise BenchError("the header must hold exactly one .temp and one .param vdd line")
+    lines[temps[0]] = f".temp {temp:g}"
+    lines[vdds[0]] = f".param vdd={vdd:g}"
+    return "\n".join(lines) + "\n"
+
+
+def typical_header(temp, vdd):
+    """The kit's own typical models, for the reference part of the trim bench."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT is unset")
+    library = Path(pdk) / "sky130A" / KIT_LIB
+    if not library.is_file():
+        raise BenchError(f"{library}: no such file")
+    return f".lib {library} tt\n.temp {temp:g}\n.param vdd={vdd:g}\n"
+
+
+# ------------------------------------------------------------------------------
+# Deck pieces
+# ------------------------------------------------------------------------------
+
+def code_bits(code):
+    if not 0 <= code <= 15:
+        raise BenchError(f"trim code {code} outside 0 to 15")
+    return [(code >> bit) & 1 for bit in range(4)]
+
+
+def part(name, rfin, rfout, code, vdd_node="vdd"):
+    """One macro with its reference sink and trim pins driven through 1 kohm."""
+    lines = [f"iref_{name}   iref_{name}  0  {IREF_A:g}"]
+    for bit, level in enumerate(code_bits(code)):
+        lines.append(f"vtrim{bit}_{name}  t{bit}_{name}  0  dc {{vdd*{level}}}")
+        lines.append(f"rtrim{bit}_{name}  t{bit}_{name}  trim{bit}_{name}  1k")
+    pins = " ".join(f"trim{bit}_{name}" for bit in range(4))
+    lines.append(f"x{name}  {rfin}  {rfout}  iref_{name}  {pins}  {vdd_node}  0  komet_lna")
+    return "\n".join(lines) + "\n"
+
+
+def set_code(name, code, vdd):
+    """Control lines that move a part to another trim code."""
+    return "".join(f"alter vtrim{bit}_{name} dc={vdd * level:g}\n"
+                   for bit, level in enumerate(code_bits(code)))
+
+
+def supply(vdd_expression="{vdd}"):
+    return f"vsup  supply  0  dc {vdd_expression}\nrsup  supply  vdd  1\n"
+
+
+def deck(title, header, netlist, body, macro=MACRO):
+    return (f"* {title}\n{header}\n.include {netlist}\n.include {macro}\n\n{body}\n.end\n")
+
+
+# ------------------------------------------------------------------------------
+# Running
+# ------------------------------------------------------------------------------
+
+def run(text, folder, name):
+    """Run one deck in batch mode; any ngspice error fails the bench."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines()
+              if re.match(r"^\s*(Error|Fatal)", line) or "aborted" in line.lower()]
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit code {result.returncode}"
+        raise BenchError(f"{path}: ngspice failed: {detail}")
+    return log
+
+
+def figures(text, folder, name, wanted):
+    """Run a deck and return the named figures it echoes, all of them or fail."""
+    values = read_figures(run(text, folder, name))
+    missing = [key for key in wanted if key not in values]
+    if missing:
+        raise BenchError(f"{Path(folder) / name}.sp printed no {', '.join(missing)}")
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Gain table: S21 at 2.44 GHz against code, in one run
+# ------------------------------------------------------------------------------
+# One run holds every step, so a mismatch sample is the same part at the
+# tester and at the corner.
+
+def gain_table(header, netlist, folder, name, steps):
+    """S21 in dB at 2.44 GHz for each step (label, temp, vdd, codes).
+
+    Returns {label: {code: gain_db}}.
+    """
+    body = supply() + (
+        "vp1    p1  0  dc 0 ac 1 portnum 1 z0 50\n"
+        "cblk   p1  rfin  22p\n"
+        "vp2    rfout  0  dc 0 ac 0 portnum 2 z0 50\n")
+    body += part("dut", "rfin", "rfout", steps[0][3][0])
+    control = [".control"]
+    wanted = []
+    for label, temp, vdd, codes in steps:
+        control.append(f"option temp={temp:g}")
+        control.append(f"alter vsup dc={vdd:g}")
+        for code in codes:
+            control.append(set_code("dut", code, vdd).rstrip())
+            control.append(f"sp lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}")
+            key = f"{label}_code{code}"
+            control.append(f"let {key} = db(s_2_1)")
+            control.append(f'echo "{key} = $&{key}"')
+            wanted.append((label, code, key))
+    control.append(".endc")
+    text = deck(name, header, netlist, body + "\n".join(control) + "\n")
+    values = figures(text, folder, name, [key for _, _, key in wanted])
+    table = {}
+    for label, code, key in wanted:
+        table.setdefault(label, {})[code] = values[key]
+    return table

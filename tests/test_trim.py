@@ -1,0 +1,254 @@
+# ==============================================================================
+# test_trim.py  tests of the production trim procedure
+# ==============================================================================
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from komet_lna.trim import SHAPE_DB, TARGET_DB, TrimError, predicted_gain_db, trim_code
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def readings_for(code, offset_db=0.0, scale=1.0):
+    """Tester readings of a part that needs exactly this code, shifted and stretched."""
+    return {tester_code: TARGET_DB + offset_db + scale * (SHAPE_DB[tester_code] - SHAPE_DB[code])
+            for tester_code in (1, 12)}
+
+
+# ------------------------------------------------------------------------------
+# Stored shape
+# ------------------------------------------------------------------------------
+
+# A fixed shape for known answers that do not move when the stored table is
+# generated again: gain as the 0.6 power of the core current, 12 log10((5 + code) / 10).
+POWER_LAW_DB = tuple(12.0 * math.log10((5 + code) / 10) for code in range(16))
+
+
+def test_stored_shape():
+    assert len(SHAPE_DB) == 16
+    assert SHAPE_DB[5] == 0.0
+    assert all(upper > lower for lower, upper in zip(SHAPE_DB, SHAPE_DB[1:]))
+    assert -10.0 < TARGET_DB < 40.0
+
+
+def test_power_law_shape():
+    assert POWER_LAW_DB[0] == pytest.approx(-3.6124, abs=1e-4)
+    assert POWER_LAW_DB[1] == pytest.approx(-2.6622, abs=1e-4)
+    assert POWER_LAW_DB[12] == pytest.approx(2.7654, abs=1e-4)
+    assert POWER_LAW_DB[15] == pytest.approx(3.6124, abs=1e-4)
+
+
+# ------------------------------------------------------------------------------
+# Known codes
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("code", range(16))
+def test_typical_part_needing_each_code(code):
+    assert trim_code(readings_for(code)) == code
+
+
+def test_nominal_readings_give_nominal_code():
+    readings = {1: TARGET_DB + SHAPE_DB[1] - SHAPE_DB[5], 12: TARGET_DB + SHAPE_DB[12] - SHAPE_DB[5]}
+    assert trim_code(readings) == 5
+
+
+def test_worked_example():
+    # fit 13.2 + 4.7 (S - S1) / 5.4273 reaches 15.03 dB at code 4, 14.50 dB at code 3
+    assert trim_code({1: 13.2, 12: 17.9}, target_db=15.0, shape_db=POWER_LAW_DB) == 4
+    assert trim_code({12: 17.9, 1: 13.2}, target_db=15.0, shape_db=POWER_LAW_DB) == 4
+
+
+@pytest.mark.parametrize("offset_steps, code", [(-1, 6), (+1, 4)])
+def test_one_local_step_moves_one_code(offset_steps, code):
+    # A part weaker by one local step needs one code more.
+    local_step_db = SHAPE_DB[6] - SHAPE_DB[5] if offset_steps < 0 else SHAPE_DB[5] - SHAPE_DB[4]
+    assert trim_code(readings_for(5, offset_steps * local_step_db)) == code
+
+
+@pytest.mark.parametrize("scale, code", [(0.6, 8), (1.5, 8), (1.9, 3), (0.55, 11)])
+def test_measured_scale_is_used(scale, code):
+    # Ignoring the measured scale, or doubling it, gives another code for each.
+    assert trim_code(readings_for(code, scale=scale)) == code
+
+
+def test_predicted_gains_follow_shape():
+    predicted = predicted_gain_db(readings_for(8, offset_db=0.3, scale=1.5))
+    assert len(predicted) == 16
+    for code in range(16):
+        assert predicted[code] == pytest.approx(TARGET_DB + 0.3 + 1.5 * (SHAPE_DB[code] - SHAPE_DB[8]))
+
+
+def test_custom_target():
+    readings = readings_for(5)
+    assert trim_code(readings, target_db=TARGET_DB + SHAPE_DB[10] - SHAPE_DB[5]) == 10
+
+
+# ------------------------------------------------------------------------------
+# Input forms
+# ------------------------------------------------------------------------------
+
+def test_both_orders_of_readings():
+    low, high = readings_for(9)[1], readings_for(9)[12]
+    assert trim_code({1: low, 12: high}) == 9
+    assert trim_code({12: high, 1: low}) == 9
+    assert trim_code([(1, low), (12, high)]) == 9
+    assert trim_code([(12, high), (1, low)]) == 9
+
+
+def test_numeric_strings_from_a_tester_log():
+    low, high = readings_for(7)[1], readings_for(7)[12]
+    assert trim_code({"1": f"{low:.6f}", "12": f" {high:.6f} "}) == 7
+    assert trim_code([("12", f"{high:.6f}"), ("1", f"{low:.6f}")]) == 7
+
+
+# ------------------------------------------------------------------------------
+# Refusals
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("readings", [{1: 13.0}, {12: 18.0}, {}, [(1, 13.0)]])
+def test_missing_reading(readings):
+    with pytest.raises(TrimError, match="no reading for code"):
+        trim_code(readings)
+
+
+@pytest.mark.parametrize("readings", [{1: 13.0, 12: 18.0, 5: 15.0}, {0: 12.0, 1: 13.0, 12: 18.0}])
+def test_reading_for_another_code(readings):
+    with pytest.raises(TrimError, match="is not used"):
+        trim_code(readings)
+
+
+def test_two_readings_for_one_code():
+    with pytest.raises(TrimError, match="two readings"):
+        trim_code([(1, 13.0), (12, 18.0), (1, 13.1)])
+
+
+@pytest.mark.parametrize("code", ["x", "1.0", 1.0, True, None])
+def test_garbled_code(code):
+    with pytest.raises(TrimError, match="not a whole number"):
+        trim_code({code: 13.0, 12: 18.0})
+
+
+@pytest.mark.parametrize("value", [None, "", "abc", True, False, [13.0], 13 + 0j])
+def test_reading_not_a_number(value):
+    with pytest.raises(TrimError, match="not a number"):
+        trim_code({1: value, 12: 18.0})
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf, "nan", "inf", "1e999"])
+def test_reading_not_finite(value):
+    with pytest.raises(TrimError, match="not finite"):
+        trim_code({1: 13.0, 12: value})
+
+
+@pytest.mark.parametrize("readings", [{1: -10.5, 12: -5.0}, {1: 36.0, 12: 40.5}])
+def test_reading_out_of_range(readings):
+    with pytest.raises(TrimError, match="outside -10 to 40 dB"):
+        trim_code(readings)
+
+
+def test_readings_must_be_pairs():
+    for readings in ["1=13.0", 13.0, [(1, 13.0, 0.0), (12, 18.0)]]:
+        with pytest.raises(TrimError):
+            trim_code(readings)
+
+
+@pytest.mark.parametrize("readings", [
+    {1: 15.0, 12: 15.0},                # equal
+    {1: 18.0, 12: 13.0},                # falling
+    readings_for(5, scale=0.1),         # dead part
+    readings_for(5, scale=0.49),
+    readings_for(5, scale=2.01),
+])
+def test_step_out_of_range(readings):
+    with pytest.raises(TrimError, match="times the typical"):
+        trim_code(readings)
+
+
+def test_unsettled_step_refused():
+    with pytest.raises(TrimError, match="times the typical"):
+        trim_code({1: 0.0, 12: 10.0 * (SHAPE_DB[12] - SHAPE_DB[1])})
+
+
+def test_unsettled_step_out_of_range():
+    # Ten steps of the power law (54 dB) do not fit in -10 to 40 dB, so the
+    # range check refuses such a reading before the step check sees it.
+    with pytest.raises(TrimError, match="outside -10 to 40 dB"):
+        trim_code({1: 0.0, 12: 10.0 * (POWER_LAW_DB[12] - POWER_LAW_DB[1])}, shape_db=POWER_LAW_DB)
+
+
+def test_step_limits():
+    assert trim_code(readings_for(5, scale=0.51)) == 5
+    assert trim_code(readings_for(5, scale=1.99)) == 5
+
+
+def test_unreachable_target_above():
+    # The target lies 0.6 of the last step above code 15, then 0.4 of it.
+    step_db = SHAPE_DB[15] - SHAPE_DB[14]
+    with pytest.raises(TrimError, match="above the reach of code 15"):
+        trim_code(readings_for(15, offset_db=-0.6 * step_db))
+    assert trim_code(readings_for(15, offset_db=-0.4 * step_db)) == 15
+    with pytest.raises(TrimError, match="above the reach"):
+        trim_code(readings_for(5, offset_db=-8.0))
+
+
+def test_unreachable_target_below():
+    step_db = SHAPE_DB[1] - SHAPE_DB[0]
+    with pytest.raises(TrimError, match="below the reach of code 0"):
+        trim_code(readings_for(0, offset_db=0.6 * step_db))
+    assert trim_code(readings_for(0, offset_db=0.4 * step_db)) == 0
+    with pytest.raises(TrimError, match="below the reach"):
+        trim_code(readings_for(5, offset_db=8.0))
+
+
+@pytest.mark.parametrize("target", [math.nan, math.inf, "15", None, True])
+def test_garbled_target(target):
+    with pytest.raises(TrimError, match="target"):
+        trim_code(readings_for(5), target_db=target)
+
+
+@pytest.mark.parametrize("shape", [SHAPE_DB[:15], SHAPE_DB[::-1], (0.0,) * 16, ("a",) * 16])
+def test_bad_shape(shape):
+    with pytest.raises(TrimError, match="shape"):
+        trim_code(readings_for(5), shape_db=shape)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def run_trim(*arguments):
+    return subprocess.run([sys.executable, "-m", "komet_lna.trim", *arguments], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_command_line_code():
+    readings = readings_for(4)
+    low, high = f"1={readings[1]:.4f}", f"12={readings[12]:.4f}"
+    done = run_trim(low, high)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout == "code = 4\n"
+    assert done.stderr == ""
+
+    done = run_trim(high, low)
+    assert (done.returncode, done.stdout) == (0, "code = 4\n")
+
+
+@pytest.mark.parametrize("arguments", [
+    (),
+    ("1=13.2",),
+    ("1=13.2", "12=13.2"),
+    ("1=13.2", "12=abc"),
+    ("1=13.2", "12="),
+    ("1=13.2", "17.9"),
+    ("1=13.2", "12=17.9", "5=15.0"),
+])
+def test_command_line_refusal(arguments):
+    done = run_trim(*arguments)
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert done.stderr.startswith("trim: ")
