@@ -7,7 +7,7 @@ CONFIG  ?= signoff/komet_lna.toml
 BENCH   ?= tran
 CORNER  ?= tt
 
-.PHONY: all setup test signoff sim typical crossings plots clean
+.PHONY: all setup test signoff sim typical noise clean
 
 all: test signoff
 
@@ -40,12 +40,3 @@ sim:
 typical:
 	$(PYTHON) -m komet_lna.typical
 
-# Crossings outside the sign-off corners, run once and recorded in the notes.
-crossings:
-	$(PYTHON) tools/crossings.py
-
-plots:
-	$(PYTHON) tools/plots.py
-
-clean:
-	rm -rf build

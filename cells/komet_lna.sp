@@ -28,7 +28,7 @@ xbuf    DRAIN  RFOUT  IBUF   VDD    VSS   lna_buffer
 * Bias and supply protection
 * ------------------------------------------------------------------------------
 xdac    IREF   TRIM0  TRIM1  TRIM2  TRIM3  ICORE  ICAS  IBUF  VDD  VSS  lna_trim_dac
-xclamp  VDD    VSS           lna_esd_clamp
+xclamp  CLAMPVDD  CLAMPVSS   lna_esd_clamp
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
@@ -36,5 +36,10 @@ xclamp  VDD    VSS           lna_esd_clamp
 cw_gate   GATE    VSS  10f
 cw_drain  DRAIN   VSS  15f
 cw_out    RFOUT   VSS  10f
+
+* Clamp rails, 0.125 ohm/sq metal, two squares on each side. The drawn clamp
+* replaces this estimate with its own rail, finger and contact resistance.
+rw_clamp_vdd  VDD       CLAMPVDD  0.25
+rw_clamp_vss  CLAMPVSS  VSS       0.25
 
 .ends komet_lna
