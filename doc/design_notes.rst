@@ -1,0 +1,112 @@
+=======================
+komet-lna design notes
+=======================
+
+1. Design failures
+==================
+
+Each failure met while the first cut was built is listed with its cause and fix. Figures are schematic simulations at tt, 25 C, 1.80 V and code 5 unless a corner is named.
+
+1.1 Load resonance above the band
+---------------------------------
+
+With Ld alone on the drain, the load resonated with about 260 fF of drain capacitance at 4 to 5 GHz, where S21 peaked at 23 to 28 dB while it was only 9 to 13 dB at 2.44 GHz. A tank capacitor (Cd, 0.8 pF MIM from DRAIN to VDD) now centres the 4 nH Ld at 2.44 GHz, and RL (about 120 ohm of res_high_po across the tank) sets G* near 15.5 dB, so the gain is set by kit parts and not by the lumped inductor's Q.
+
+1.2 Noise figure of a large Cex
+-------------------------------
+
+The first match used a 1.15 pF Cex with a 3 nH Lg. S11 was -21 dB but NF was 3.4 dB, because the large gate-source capacitance lowers the effective transit frequency of the input stage and M1's channel noise alone took 0.85 of the noise factor. Cex was cut to 0.29 pF, M1 widened to 420 um and Lg raised to 4.5 nH with Ls 0.4 nH. NF fell to 2.3 dB with S11 of -20.7 dB.
+
+1.3 Replica ratio lost when M1 was widened
+------------------------------------------
+
+While M1 was swept, the replica stayed at 10 um, so at 420 um the mirror was 1:42 and the core drew 8 mA (21.6 mW in all). The replica is now written as 7 fingers of M1 and 3 fingers of M2, so the ratio follows the finger count.
+
+1.4 Cascode stack out of the DAC's compliance
+---------------------------------------------
+
+A stack of two diodes (an M1 and an M2 replica) puts VCAS near 1.5 V, which a PMOS mirror cannot reach from 1.62 V. The stack is now one M2 replica diode over 10 kohm (VCAS 1.34 V and M1 Vds 0.43 V at tt), and the bias replica is cascoded by its own M2 replica from the same VCAS, so that its Vds equals that of M1 at every supply and code.
+
+1.5 Power-law trim shape against the circuit
+--------------------------------------------
+
+The first-cut shape (gain as the 0.6 power of the core current) predicts a 5.4 dB step between codes 1 and 12. The circuit gives 2.9 dB because the shunt feedback and the de-Q'd load flatten gain against current, which puts the typical part at 0.53 times the shape's step, at the edge of the refusal. The trim now uses the shape and G* of the typical schematic run, written by komet_lna/typical.py into komet_lna/typical_gain.py. The trim authority is -2.44 dB at code 0 and +1.43 dB at code 15, less than the plan's 3.5 dB either way, and it is enough only because the spread before trim is -0.82 to +0.44 dB over the corners.
+
+1.6 ngspice control language in the benches
+-------------------------------------------
+
+`.meas` after an `.sp` analysis crashed ngspice-45 (segmentation fault), so the S-parameter benches compute with `let`, `vecmin` and `wrdata` instead. In `.control`, braces are not expanded, `sum()` does not exist, and scalars made before `linearize` stay in the old plot, so the tran bench uses literal times, `mean()` over a window mask and defines its constants after `linearize`. ngspice exits 0 after an error in `.control`, so the command benches fail on any log line that starts with Error or Fatal.
+
+1.7 Clamp driver leakage
+------------------------
+
+With L of 0.15 um the clamp's driver pfet leaked 1.75 uA at ff and 85 C, a thousand times the clamp itself. L of 0.18 um cut the whole clamp to 7.7 nA. The clamp device itself keeps L of 0.15 um, because the halo implant makes the shortest channel the least leaky in these models (2.7 pA/um at 0.15 um against 12.7 pA/um at 0.18 um).
+
+1.8 Peak sample of the clamp share
+----------------------------------
+
+clamp_share read 0 at ff_hot, because the waveform was compared with the measured maximum, which differs from the sample in its last digit. The peak sample is now found within 1 uV of the maximum.
+
+1.9 Trim DAC switching and settling
+-----------------------------------
+
+A series pfet switch in each DAC branch dropped 0.19 to 0.55 V at ss_cold and 1.62 V, because the pfet threshold is about 1 V. The DAC now switches the unit gates between the mirror gate line (through an nfet) and VDD, which costs no headroom. In the DAC bench the voltage-held outputs rang with trapezoidal integration and never appeared settled, and Gear integration shows the true settling of 0.15 us. When the 8-unit bit turns on, the charge on its gates pulls ICAS to about 3 uA and IBUF to about 8 uA for 0.15 us, which a static trim allows.
+
+1.10 RFIN pulse in the junction model
+-------------------------------------
+
+A 1.33 A pulse into RFIN drives the pad to 44 V at tt (benches/esd_rfin.sp). The kit's MOS models use rbodymod 1 with fixed 50 ohm body resistances that do not scale with width, so a 120 um junction conducts only about 0.15 A at 3 V forward. The same run does not converge on the falling edge, so it stops on the flat top, where the peak is. This is open (signoff/pending, rfin_esd).
+
+2. Noise at tt
+==============
+
+The contributions below come from `make noise` (tools/noise_breakdown.py), an ngspice .noise run of the schematic macro at tt, 25 C, 1.80 V and code 5 with a noiseless 50 ohm source and termination. NF is 2.30 dB, so the noise factor less one is 0.698.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Share of F - 1
+     - Plan budget
+   * - M1
+     - 0.302
+     - 0.55
+   * - Lg loss
+     - 0.153
+     - 0.09
+   * - Rf
+     - 0.078
+     - 0.05
+   * - load (Ld loss and RL)
+     - 0.062
+     - 0.25 with the buffer
+   * - buffer follower and sink
+     - 0.042
+     -
+   * - M2 (cascode)
+     - 0.029
+     -
+   * - Ls loss
+     - 0.014
+     -
+   * - bias paths (replica, stack, Rb, buffer diode and filter, DAC)
+     - 0.010
+     - 0.02
+   * - Rg
+     - 0.006
+     - 0.02
+   * - protection junctions
+     - 0.002
+     - 0.03
+
+Lg and Rf are above their budget lines and M1 well below, because the smaller Cex raised Lg to 4.5 nH. The total is under the plan's 1.01.
+
+3. Stability
+============
+
+The least mu of the stab bench (1.0001 to 1.0003 over the corners) lies at 10 MHz, where the 22 pF input block and the 5 pF output coupling make the macro nearly lossless and mu tends to 1 from above. mu rises to about 2.2 at 2.44 GHz and stays between 2.1 and 2.7 from 1.6 to 16 GHz at codes 0 and 15 (stab bench at tt, before the clamp rail estimate was added).
+
+4. Sizes against the architecture
+=================================
+
+The first cut differs from the architecture in three places. The load carries an on-chip tank capacitor and a de-Q resistor beside Ld (Section 1.1). The cascode stack is a diode over a resistor, and the replica has its own cascode (Section 1.4). The macro carries an estimated 0.25 ohm on each clamp rail until the clamp is drawn.

@@ -1,0 +1,103 @@
+===========================
+komet-lna design review
+===========================
+
+1. Plan review
+==============
+
+The plan was reviewed before design work by reading and hand calculation. Each finding below has its failing case, its severity, the fix taken into the plan and the bench, row or test that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 1 nF bench DC block charges through the 10 kohm gate resistor with a 10.5 us time constant, so the gate is still low when the tone starts and tone gain and power read far too low.
+     - serious
+     - 22 pF DC block in every bench (tau 0.23 us with 10 kohm), tone from 3 us after the ramp, application block of 47 pF or less, tester waits 10 tau after a code change.
+     - tran.gain_db and tran.power_mw at tt, rf.tran_gain_db at every corner
+   * - R2
+     - VCAS taken from VDD moves the Vds of M1 with supply while the diode replica's Vds stays, an error of 0.35 to 0.7 dB that the trim at 1.80 V cannot see.
+     - serious
+     - VCAS is an M2 replica diode over 10 kohm fed by ICAS (40 uA), and the replica is cascoded by its own M2 replica, so its Vds equals that of M1. DAC units and buffer sink have L of 0.5 um or more.
+     - trim.gain_error_db at ss_cold, ss_hot (1.62 V), ff_cold, ff_hot (1.98 V)
+   * - R3
+     - A fixed G* of 14.0 dB leaves the typical part with its own residual and pushes the fast corners to the coarse low codes.
+     - serious
+     - G* is the typical S21 at code 5, 25 C and 1.80 V (stored in komet_lna/typical_gain.py). Tester codes 1 and 12.
+     - trim.gain_error_db at every corner, gain_trim_error_mismatch (30 seeds at tt), trim.spread_db printed
+   * - R4
+     - The 1:40 buffer sink mirror with no gate filter copies diode and DAC noise into the output with a power gain near 1000.
+     - serious
+     - RC filter on the sink gate (res_high_po 23 kohm, MIM 2.4 pF).
+     - rf.nf_db at every corner; bias paths are 0.010 of the noise factor at tt (design notes, Section 2)
+   * - R5
+     - A clamp sized for 2.9 V at tt reaches 3.4 to 3.6 V at ss_hot.
+     - serious
+     - Clamp sized at ss_hot (2.68 V on its own, 2.93 V with the estimated 0.5 ohm of rails), leakage checked at ff and 85 C.
+     - esd.vdd_peak_v at every corner, powerup.clamp_leak_ua at 1.98 V and 85 C
+   * - R6
+     - A 1 ohm supply in the esd bench shunts the pulse, and an ideal IREF sink with no supply pulls VDD negative.
+     - moderate
+     - The esd bench has no supply source, IREF is held by a 0 A sink with a 1 Gohm bleed, TRIM pins are tied low through 1 kohm, and the clamp's share of the pulse is printed. The planted fault with the clamp gate held low is not built yet.
+     - esd bench; the fault is listed in signoff/pending
+   * - R7
+     - The trim accepted equal readings, an unsettled code-12 reading and a dead part.
+     - moderate
+     - The procedure refuses a step outside 0.5 to 2 times the stored step and a G* that no code reaches within half a step.
+     - tests/test_trim.py (equal, falling, x0.1 and x10 steps, unreachable targets at both ends, both orders, missing and garbled readings)
+   * - R8
+     - The S21 budget left out the typical drift from 25 to 85 C.
+     - moderate
+     - Drift budgeted, G* raised. The circuit's G* is 15.49 dB and its after-trim S21 at ss_hot is 14.88 dB.
+     - rf.s21_db at every corner
+   * - R9
+     - The noise terms did not add up, left out the load, and named the wrong worst corner.
+     - moderate
+     - Load and buffer budgeted, worst case at ff_hot and low codes.
+     - rf.nf_db at ff_hot and ff_cold; code 0 at ff_hot is left to the crossing runs of corner closure
+   * - R10
+     - Fingers contacted at one end give 2 to 4 ohm of gate resistance that neither the models nor a capacitance-only extraction simulate.
+     - moderate
+     - M1 fingers of 2 um contacted at both ends, and Rg (0.27 ohm, 210 fingers) placed in the macro in series with GATE.
+     - rf.nf_db; the check of Rg against the drawn fingers waits for the layout of lna_amp
+
+2. Second review
+================
+
+A second reading of the plan gave four more cases. Each was run as the shortest simulation that shows it, where one exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - #
+     - Failing case
+     - State
+     - Fix or reason
+     - Covered by
+   * - S1
+     - The 0.3 V margin of the VDD peak equals 0.6 ohm of clamp rail, finger and contact metal, which a capacitance-only extraction never shows.
+     - open, listed
+     - The macro now carries an estimated 0.25 ohm on each clamp rail, and the clamp is sized with it (2.93 V at ss_hot). The value computed from the drawn clamp replaces the estimate when the clamp is drawn.
+     - esd.vdd_peak_v; signoff/pending row layout_lna_esd_clamp
+   * - S2
+     - Five leaves drawn apart and joined only by estimated wire loads never make a placeable core, and a long DRAIN wire detunes the load unseen.
+     - not built yet
+     - A core assembly script that places and wires the five leaves, with its own DRC and LVS, and whose extracted inter-block capacitances replace the estimates in the macro.
+     - signoff/pending row layout_core
+   * - S3
+     - A trim that fits a shape taken at the part's own corner passes in CI while the tester, which knows no process, picks another code.
+     - fixed
+     - The trim stores one typical shape and G* (komet_lna/typical_gain.py, generated at tt, 25 C, 1.80 V) and uses them unchanged at every corner, in the benches and on the tester.
+     - trim.gain_error_db at every corner, tests/test_trim.py
+   * - S4
+     - The RF input protection can shrink to nothing and still pass every row, because no bench pulses RFIN.
+     - open, listed
+     - benches/esd_rfin.sp pulses RFIN with 1.33 A (2 kV HBM peak) against each rail. At tt the pad reaches 44 V and the gate-source of M1 44 V, because the kit's junction model puts a fixed 50 ohm body network behind each device. The junction size for that current, a model of the junction that scales with width, and a secondary protection at the gate are not designed yet.
+     - esd_rfin bench (run by signoff sim); signoff/pending row rfin_esd
