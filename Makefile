@@ -40,3 +40,10 @@ sim:
 typical:
 	$(PYTHON) -m komet_lna.typical
 
+
+# .noise contributions of the macro at tt, 25 C, 1.80 V and code 5
+noise:
+	$(PYTHON) tools/noise_breakdown.py
+
+clean:
+	rm -rf build

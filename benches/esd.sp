@@ -8,12 +8,16 @@
 .include ../cells/komet_lna.sp
 
 xdut     RFIN  RFOUT  IREF  TRIM0  TRIM1  TRIM2  TRIM3  VDD  0  komet_lna
+
+* pulse into VDD, 10 ns edges and 100 ns top
 ipulse   0       VDD     pwl(0 0 10n 0.5 110n 0.5 120n 0)
 
+* RF ports
 cblock   RFIN    SOURCE  22p
 rsource  SOURCE  0       50
 rload    RFOUT   0       50
 
+* control pins
 * IREF is left open through a 0 A sink, as the unpowered reference would
 * leave it. Tied low through 1 kohm, it would turn on the DAC's pfet mirrors
 * and carry pulse current beside the clamp. The 1 Gohm bleed keeps the node

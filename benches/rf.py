@@ -68,18 +68,13 @@ def junction_capacitance(env, bias, folder):
 
 def noise_figure(env, code, folder, name, macro=bench.MACRO):
     """Two-port NF at 290 K: source and termination resistors are noiseless."""
-    body = bench.supply() + (
-        "vin    src  0  dc 0 ac 1\n"
-        "rsrc   src  blk  50 noisy=0\n"
-        "cblk   blk  rfin  22p\n"
-        "rterm  rfout  0  50 noisy=0\n")
-    body += bench.part("dut", "rfin", "rfout", code)
-    body += (".control\n"
-             f"noise v(rfout) vin lin 1 {bench.FREQUENCY_HZ:g} {bench.FREQUENCY_HZ:g}\n"
-             "setplot noise1\n"
-             "let inoise_density = inoise_spectrum\n"
-             'echo "inoise_density = $&inoise_density"\n'
-             ".endc\n")
+    body = bench.noise_fixture(code) + (
+        ".control\n"
+        f"noise v(rfout) vin lin 1 {bench.FREQUENCY_HZ:g} {bench.FREQUENCY_HZ:g}\n"
+        "setplot noise1\n"
+        "let inoise_density = inoise_spectrum\n"
+        'echo "inoise_density = $&inoise_density"\n'
+        ".endc\n")
     text = bench.deck(f"rf: {name}", env["header"], env["netlist"], body, macro=macro)
     inoise = bench.figures(text, folder, name, ["inoise_density"])["inoise_density"]
     return noise_figure_db(inoise)

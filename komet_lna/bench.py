@@ -12,6 +12,7 @@ from komet_lna.measure import read_figures
 ROOT   = Path(__file__).resolve().parents[1]
 MACRO  = ROOT / "cells" / "komet_lna.sp"
 KIT_LIB = "libs.tech/combined/sky130.lib.spice"
+CELLS  = ("lna_amp", "lna_buffer", "lna_trim_dac", "lna_esd_diodes", "lna_esd_clamp")
 
 FREQUENCY_HZ = 2.44e9
 TESTER_TEMP  = 25.0
@@ -104,6 +105,23 @@ def set_code(name, code, vdd):
 
 def supply(vdd_expression="{vdd}"):
     return f"vsup  supply  0  dc {vdd_expression}\nrsup  supply  vdd  1\n"
+
+
+def schematic_netlist(folder):
+    """The five leaves' schematics in one file, for runs outside signoff."""
+    path = Path(folder) / "cells.spice"
+    path.write_text("".join((ROOT / "cells" / f"{cell}.sp").read_text() for cell in CELLS))
+    return path
+
+
+def noise_fixture(code):
+    """A part between a noiseless 50 ohm source and a noiseless 50 ohm load."""
+    body = supply() + (
+        "vin    src  0  dc 0 ac 1\n"
+        "rsrc   src  blk  50 noisy=0\n"
+        "cblk   blk  rfin  22p\n"
+        "rterm  rfout  0  50 noisy=0\n")
+    return body + part("dut", "rfin", "rfout", code)
 
 
 def deck(title, header, netlist, body, macro=MACRO):

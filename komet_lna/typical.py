@@ -7,17 +7,14 @@
 
 import sys
 import tempfile
-from pathlib import Path
 
 from komet_lna import bench
 
-CELLS  = ("lna_amp", "lna_buffer", "lna_trim_dac", "lna_esd_diodes", "lna_esd_clamp")
 OUTPUT = bench.ROOT / "komet_lna" / "typical_gain.py"
 
 
 def typical_gains(folder):
-    netlist = Path(folder) / "cells.spice"
-    netlist.write_text("".join((bench.ROOT / "cells" / f"{cell}.sp").read_text() for cell in CELLS))
+    netlist = bench.schematic_netlist(folder)
     header = bench.typical_header(bench.TESTER_TEMP, bench.TESTER_VDD)
     steps = [("typical", bench.TESTER_TEMP, bench.TESTER_VDD, list(range(16)))]
     return bench.gain_table(header, netlist, folder, "typical", steps)["typical"]

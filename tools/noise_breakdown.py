@@ -16,7 +16,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from komet_lna import bench
 from komet_lna.measure import noise_figure_db
-from komet_lna.typical import CELLS
 
 GROUPS = [
     ("M1",                 r"xamp\.xm1\."),
@@ -34,15 +33,8 @@ GROUPS = [
 
 def main():
     with tempfile.TemporaryDirectory() as folder:
-        netlist = Path(folder) / "cells.spice"
-        netlist.write_text("".join((bench.ROOT / "cells" / f"{cell}.sp").read_text() for cell in CELLS))
-        body = bench.supply() + (
-            "vin    src  0  dc 0 ac 1\n"
-            "rsrc   src  blk  50 noisy=0\n"
-            "cblk   blk  rfin  22p\n"
-            "rterm  rfout  0  50 noisy=0\n")
-        body += bench.part("dut", "rfin", "rfout", 5)
-        body += (".control\n"
+        netlist = bench.schematic_netlist(folder)
+        body = bench.noise_fixture(5) + (".control\n"
                  f"noise v(rfout) vin lin 1 {bench.FREQUENCY_HZ:g} {bench.FREQUENCY_HZ:g} 1\n"
                  "print all\n"
                  ".endc\n")
