@@ -11,7 +11,7 @@ TARGET_DB = 15.4941
 SHAPE_DB = (
     -2.4359,   # code  0
     -1.6987,   # code  1
-    -1.1292,   # code  2
+    -1.1291,   # code  2
     -0.6756,   # code  3
     -0.3062,   # code  4
     +0.0000,   # code  5
