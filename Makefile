@@ -7,7 +7,7 @@ CONFIG  ?= signoff/komet_lna.toml
 BENCH   ?= tran
 CORNER  ?= tt
 
-.PHONY: all setup test signoff sim crossings typical wiring noise layout clean
+.PHONY: all setup test signoff sim crossings typical wiring rebuilt records noise plots layout clean
 
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES  := lna_amp lna_buffer lna_trim_dac lna_esd_diodes lna_esd_clamp
@@ -27,7 +27,7 @@ test:
 # ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
-signoff: layout
+signoff: layout rebuilt
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
@@ -74,11 +74,10 @@ build/gds/lna_core.gds: $(addprefix build/gds/,$(addsuffix .gds,$(LEAVES)))
 # ------------------------------------------------------------------------------
 # Generated data
 # ------------------------------------------------------------------------------
-# Stored typical gain shape and G* of the trim, from the tt run of the macro
-# with its drawn leaves extracted.
+# Stored typical gain shape and G* of the trim, from the model at tt, 25 C
+# and 1.80 V, whose block runs use the drawn leaves extracted.
 typical: layout
 	$(PYTHON) -m komet_lna.typical
-
 
 # Extracted wiring between the drawn core's leaves, for the macro.
 wiring: layout
@@ -87,6 +86,17 @@ wiring: layout
 # .noise contributions of the macro at tt, 25 C, 1.80 V and code 5
 noise:
 	$(PYTHON) tools/noise_breakdown.py
+
+# The generated files built again into build/rebuilt/, where sign-off holds
+# them equal to the committed ones.
+rebuilt: layout
+	$(PYTHON) -m komet_lna.typical build/rebuilt/typical_gain.py
+	$(PYTHON) -m komet_lna.wiring build/rebuilt/lna_core_wiring.sp
+
+# Datasheet plots in doc/plots/, from runs of the macro with its drawn
+# leaves extracted
+plots: layout
+	$(PYTHON) tools/plots.py
 
 clean:
 	rm -rf build

@@ -7,14 +7,19 @@ import re
 import subprocess
 from pathlib import Path
 
-from komet_lna.measure import read_figures
+import numpy as np
+
+from komet_lna.measure import noise_figure_db, read_figures, read_wrdata, worst_in_band
 
 ROOT   = Path(__file__).resolve().parents[1]
 MACRO  = ROOT / "cells" / "komet_lna.sp"
 KIT_LIB = "libs.tech/combined/sky130.lib.spice"
 CELLS  = ("lna_amp", "lna_buffer", "lna_trim_dac", "lna_esd_diodes", "lna_esd_clamp")
 
+ESD_LINE = re.compile(r"^xesd\s+RFIN\s+VDD\s+VSS\s+lna_esd_diodes\s*$", re.M)
+
 FREQUENCY_HZ = 2.44e9
+BAND_HZ      = (2.40e9, 2.48e9)
 TESTER_TEMP  = 25.0
 TESTER_VDD   = 1.80
 IREF_A       = 20e-6
@@ -86,15 +91,20 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def part(name, rfin, rfout, code, vdd_node="vdd"):
-    """One macro with its reference sink and trim pins driven through 1 kohm."""
+def bias_pins(name, code):
+    """Reference sink and trim pins driven through 1 kohm, nodes iref_NAME and trimN_NAME."""
     lines = [f"iref_{name}   iref_{name}  0  {IREF_A:g}"]
     for bit, level in enumerate(code_bits(code)):
         lines.append(f"vtrim{bit}_{name}  t{bit}_{name}  0  dc {{vdd*{level}}}")
         lines.append(f"rtrim{bit}_{name}  t{bit}_{name}  trim{bit}_{name}  1k")
-    pins = " ".join(f"trim{bit}_{name}" for bit in range(4))
-    lines.append(f"x{name}  {rfin}  {rfout}  iref_{name}  {pins}  {vdd_node}  0  komet_lna")
     return "\n".join(lines) + "\n"
+
+
+def part(name, rfin, rfout, code, vdd_node="vdd"):
+    """One macro with its reference sink and trim pins driven through 1 kohm."""
+    pins = " ".join(f"trim{bit}_{name}" for bit in range(4))
+    return (bias_pins(name, code)
+            + f"x{name}  {rfin}  {rfout}  iref_{name}  {pins}  {vdd_node}  0  komet_lna\n")
 
 
 def set_code(name, code, vdd):
@@ -217,3 +227,94 @@ def gain_table(header, netlist, folder, name, steps):
     for label, code, key in wanted:
         table.setdefault(label, {})[code] = values[key]
     return table
+
+
+# ------------------------------------------------------------------------------
+# S-parameters and noise figure of one part
+# ------------------------------------------------------------------------------
+
+def sparameters(header, netlist, code, folder):
+    """S21 at 2.44 GHz and the worst S11 from 2.40 to 2.48 GHz, in dB."""
+    body = supply() + (
+        "vp1    p1  0  dc 0 ac 1 portnum 1 z0 50\n"
+        "cblk   p1  rfin  22p\n"
+        "vp2    rfout  0  dc 0 ac 0 portnum 2 z0 50\n")
+    body += part("dut", "rfin", "rfout", code)
+    body += (".control\n"
+             # 10 MHz steps, so both band edges and 2.44 GHz are points
+             "sp lin 9 2.40g 2.48g\n"
+             "wrdata sparameters.txt s_1_1 s_2_1\n"
+             ".endc\n")
+    text = deck("S-parameters", header, netlist, body)
+    run(text, folder, "sparameters")
+    data = read_wrdata(Path(folder) / "sparameters.txt", ["s11", "s21"])
+    frequency = data["frequency"].real
+    at_tone = abs(frequency - FREQUENCY_HZ).argmin()
+    if abs(frequency[at_tone] - FREQUENCY_HZ) > 1e6:
+        raise BenchError("no S-parameter point at 2.44 GHz")
+    s21_db = 20 * np.log10(abs(data["s21"][at_tone]))
+    s11_db = worst_in_band(frequency, 20 * np.log10(abs(data["s11"])), *BAND_HZ)
+    return s21_db, s11_db
+
+
+def noise_figure(header, netlist, code, folder, name, macro=MACRO):
+    """Two-port NF at 290 K, and the gate bias of the run."""
+    body = noise_fixture(code) + (
+        ".control\n"
+        "op\n"
+        "let rfin_bias = v(rfin)\n"
+        'echo "rfin_bias = $&rfin_bias"\n'
+        f"noise v(rfout) vin lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}\n"
+        "setplot noise1\n"
+        "let inoise_density = inoise_spectrum\n"
+        'echo "inoise_density = $&inoise_density"\n'
+        ".endc\n")
+    text = deck(name, header, netlist, body, macro=macro)
+    values = figures(text, folder, name, ["inoise_density", "rfin_bias"])
+    return noise_figure_db(values["inoise_density"]), values["rfin_bias"]
+
+
+# ------------------------------------------------------------------------------
+# Protection junctions replaced by a lossless capacitor
+# ------------------------------------------------------------------------------
+
+def junctions_at_bias(header, netlist, bias, folder):
+    """Capacitance at 2.44 GHz and DC leakage of both protection junctions at the pad's bias."""
+    body = supply() + (
+        f"vpad  pad  0  dc {bias:.6g} ac 1\n"
+        "xesd  pad  vdd  0  lna_esd_diodes\n"
+        ".control\n"
+        "op\n"
+        "let junction_leak = -i(vpad)\n"
+        'echo "junction_leak = $&junction_leak"\n'
+        f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}\n"
+        f"let junction_f = imag(-i(vpad))/(2*pi*{FREQUENCY_HZ:g})\n"
+        'echo "junction_f = $&junction_f"\n'
+        ".endc\n")
+    text = deck("junctions", header, netlist, body)
+    values = figures(text, folder, "junction", ["junction_f", "junction_leak"])
+    capacitance, leakage = values["junction_f"], values["junction_leak"]
+    if not 1e-15 < capacitance < 1e-11:
+        raise BenchError(f"junction capacitance {capacitance:g} F is not credible")
+    if not abs(leakage) < 1e-4:
+        raise BenchError(f"junction leakage {leakage:g} A is not credible")
+    return capacitance, leakage
+
+
+def lossless_macro(capacitance, leakage, folder):
+    """The macro with its protection junctions replaced by a plain capacitor.
+
+    A DC sink equal to the junctions' leakage stands beside the capacitor, so
+    that the gate bias and the core current stay where the junctions put them.
+    """
+    text = MACRO.read_text()
+    if len(ESD_LINE.findall(text)) != 1:
+        raise BenchError(f"{MACRO}: the lna_esd_diodes instance was not found once")
+    text = ESD_LINE.sub(f"cesd    RFIN   VSS    {capacitance:.6g}\n"
+                        f"iesd    RFIN   VSS    dc {leakage:.6g}", text)
+    text = re.sub(r"^\.include\s+(?!/)(\S+)",
+                  lambda match: f".include {(MACRO.parent / match.group(1)).resolve()}",
+                  text, flags=re.M)
+    path = Path(folder) / "komet_lna_lossless.sp"
+    path.write_text(text)
+    return path

@@ -1,15 +1,18 @@
 # ==============================================================================
 # wiring.py  inter-block wiring capacitance of the drawn core
 # ==============================================================================
-# Run as `python3 -m komet_lna.wiring` (make wiring). It extracts the drawn
-# core and each drawn leaf with `signoff extract`, takes the capacitance on
-# every net that joins leaves in the core less the capacitance the leaves
-# carry on the same net themselves, and writes cells/lna_core_wiring.sp, which
-# the macro includes in place of estimated wire loads.
+# Run as `python3 -m komet_lna.wiring [OUTPUT]` (make wiring). It extracts
+# the drawn core and each drawn leaf with `signoff extract`, takes the
+# capacitance on every net that joins leaves in the core less the capacitance
+# the leaves carry on the same net themselves, and writes
+# cells/lna_core_wiring.sp, which the macro includes in place of estimated
+# wire loads. CI builds the same file into build/ and sign-off holds it equal
+# to the committed one.
 
 import re
 import sys
 from collections import defaultdict
+from pathlib import Path
 
 from komet_lna.bench import ROOT, BenchError, extract_cell
 
@@ -96,7 +99,9 @@ def render(values):
 """
 
 
-def main():
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else argv
+    output = Path(arguments[0]) if arguments else OUTPUT
     try:
         core_text = extract_cell(CORE)
         leaf_texts = {cell: extract_cell(cell) for cell in LEAVES.values()}
@@ -104,8 +109,9 @@ def main():
     except (BenchError, WiringError) as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1
-    OUTPUT.write_text(render(values))
-    print(f"wrote {OUTPUT.relative_to(ROOT)}: "
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(render(values))
+    print(f"wrote {output}: "
           + ", ".join(f"{net} {value * 1e15:.1f} fF" for net, value in values.items()))
     return 0
 

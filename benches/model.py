@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model.py  model of the macro against its transistors
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from komet_lna import bench, model
+from komet_lna.blocks import block_runs
+from komet_lna.trim import TESTER_CODES, trim_code
+
+
+def main():
+    env = bench.environment()
+    folder = env["folder"]
+
+    # trimmed code, as the rf bench finds it
+    tester_header = bench.header_at(env["header"], bench.TESTER_TEMP, bench.TESTER_VDD)
+    steps = [("tester", bench.TESTER_TEMP, bench.TESTER_VDD, list(TESTER_CODES))]
+    readings = bench.gain_table(tester_header, env["netlist"], folder, "tester", steps)["tester"]
+    code = trim_code(readings)
+
+    # model from the block runs at the corner
+    runs, lumped = block_runs(env["header"], env["netlist"], folder, [code], env["temp"], env["vdd"])
+    predicted = model.figures(runs[code], lumped)
+
+    # whole macro on transistors, and with its junctions as a lossless capacitor
+    s21_db, s11_db = bench.sparameters(env["header"], env["netlist"], code, folder)
+    nf_db, bias = bench.noise_figure(env["header"], env["netlist"], code, folder, "noise")
+    capacitance, leakage = bench.junctions_at_bias(env["header"], env["netlist"], bias, folder)
+    lossless = bench.lossless_macro(capacitance, leakage, folder)
+    nf_lossless_db, _ = bench.noise_figure(env["header"], env["netlist"], code, folder,
+                                           "noise_lossless", macro=lossless)
+
+    print(f"trim_code = {code}")
+    print(f"core_ma = {runs[code].core_ma:.4f}")
+    print(f"gate_v = {runs[code].gate_v:.5f}")
+    print(f"model_s21_db = {predicted['s21_db']:.4f}")
+    print(f"model_s11_db = {predicted['s11_db']:.4f}")
+    print(f"model_nf_db = {predicted['nf_db']:.4f}")
+    print(f"model_nf_penalty_db = {predicted['nf_penalty_db']:.4f}")
+    print(f"s21_db = {s21_db:.4f}")
+    print(f"s11_db = {s11_db:.4f}")
+    print(f"nf_db = {nf_db:.4f}")
+    print(f"nf_penalty_db = {nf_db - nf_lossless_db:.4f}")
+    print(f"s21_error_db = {predicted['s21_db'] - s21_db:.4f}")
+    print(f"s11_error_db = {predicted['s11_db'] - s11_db:.4f}")
+    print(f"nf_penalty_error_db = {predicted['nf_penalty_db'] - (nf_db - nf_lossless_db):.4f}")
+    print(f"nf_error_db = {predicted['nf_db'] - nf_db:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,149 @@
+# ==============================================================================
+# test_blocks.py  macro reading and block-run readers of the model
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from komet_lna import bench, blocks
+from komet_lna.model import ModelError, input_noise
+
+FREQUENCY = np.linspace(2.40e9, 2.48e9, 9)
+
+
+# ------------------------------------------------------------------------------
+# SPICE values and the macro's lumped parts
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, value", [
+    ("4.5n", 4.5e-9), ("161f", 161e-15), ("0.57", 0.57), ("2.44e9", 2.44e9),
+    ("10k", 1e4), ("1meg", 1e6), ("3m", 3e-3), ("22pF", 22e-12), ("-2u", -2e-6),
+])
+def test_spice_numbers(text, value):
+    assert blocks.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "n4", "4.5.1n", "{l}", "1_0", "\u0664"])
+def test_garbled_spice_numbers_fail(text):
+    with pytest.raises(ModelError):
+        blocks.spice_number(text)
+
+
+def test_lumped_values_of_the_macro():
+    lumped, rails = blocks.macro_lumped()
+    assert lumped.pad_f == pytest.approx(161e-15)
+    assert (lumped.lg_h, lumped.ls_h, lumped.ld_h) == pytest.approx((4.5e-9, 0.4e-9, 4.0e-9))
+    assert lumped.rg_ohm == pytest.approx(0.57)
+    assert (lumped.q, lumped.q_hz) == pytest.approx((10, 2.44e9))
+    assert rails == pytest.approx((0.395, 0.389))
+
+
+def copy_of_macro(tmp_path, old, new):
+    text = bench.MACRO.read_text()
+    assert old in text
+    path = tmp_path / "komet_lna.sp"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_a_moved_value_reaches_the_model(tmp_path):
+    path = copy_of_macro(tmp_path, "lna_inductor  l=0.4n", "lna_inductor  l=0.5n")
+    assert blocks.macro_lumped(macro=path)[0].ls_h == pytest.approx(0.5e-9)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("xls     SOURCE VSS", "xls     SOURCE GATE", "model has it on"),
+    ("xld     VDD    DRAIN", "xld     VDD    RFOUT", "model has it on"),
+    ("rg      LGOUT  GATE          0.57", "rg      LGOUT  GATE          0.5x7", "not a SPICE number"),
+    ("xpad    RFIN   VSS           lna_pad", "* no pad", "topology differs"),
+])
+def test_a_macro_the_model_does_not_describe_is_refused(tmp_path, old, new, message):
+    with pytest.raises(ModelError, match=message):
+        blocks.macro_lumped(macro=copy_of_macro(tmp_path, old, new))
+
+
+def test_an_inductor_of_another_equation_is_refused(tmp_path):
+    text = blocks.PASSIVES.read_text().replace("{6.283185307*f0*l/q}", "{6.283185307*f0*l*q}")
+    path = tmp_path / "lna_passives.sp"
+    path.write_text(text)
+    with pytest.raises(ModelError, match="series loss"):
+        blocks.macro_lumped(passives=path)
+
+
+def test_a_missing_macro_fails(tmp_path):
+    with pytest.raises(ModelError, match="cannot read"):
+        blocks.macro_lumped(macro=tmp_path / "none.sp")
+
+
+# ------------------------------------------------------------------------------
+# Block-run files
+# ------------------------------------------------------------------------------
+
+def write_wrdata(path, vectors):
+    """wrdata layout: for each vector the scale, then real and imaginary columns."""
+    rows = []
+    for index, frequency in enumerate(FREQUENCY):
+        fields = []
+        for values in vectors:
+            value = complex(values[index])
+            fields += [f"{frequency:.10e}", f"{value.real:.10e}", f"{value.imag:.10e}"]
+        rows.append(" ".join(fields))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_sparameter_file_gives_the_blocks_admittances(tmp_path):
+    # junction S11 of a 1 mS conductance, and two 2-ports with S = 0 (matched,
+    # Y = diag(1/50)) and a unilateral gain of 10
+    s11 = (1 - 50e-3) / (1 + 50e-3)
+    vectors = [np.full(9, s11)] + [np.zeros(9)] * 4 + [np.zeros(9), np.zeros(9), np.full(9, 10.0), np.zeros(9)]
+    write_wrdata(tmp_path / "sp.txt", vectors)
+    frequency, junction_y, core_y, buffer_y = blocks.read_sparameters(tmp_path / "sp.txt")
+    assert frequency == pytest.approx(FREQUENCY)
+    assert junction_y == pytest.approx(np.full(9, 1e-3))
+    assert core_y[4] == pytest.approx(np.eye(2) / 50)
+    assert buffer_y[4] == pytest.approx(np.array([[1 / 50, 0], [-2 * 10 / 50, 1 / 50]]))
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "frequencies", "real"])
+def test_bad_sparameter_files_fail(tmp_path, cases, case):
+    path = tmp_path / "sp.txt"
+    if case == "garbled":
+        path = cases / "model_sp_garbled.txt"
+    elif case == "frequencies":
+        write_wrdata(path, [np.zeros(9)] * 9)
+        path.write_text(path.read_text().replace("2.4400000000e+09", "2.4500000000e+09"))
+    elif case == "real":
+        rows = [" ".join(f"{frequency:.6e} 0.1" for _ in range(9)) for frequency in FREQUENCY]
+        path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(ModelError):
+        blocks.read_sparameters(path)
+
+
+def write_source_pull(folder, matrix, skip=None):
+    impedances = blocks.source_impedances(FREQUENCY)
+    for index, row in enumerate(impedances):
+        if index == skip:
+            continue
+        density = np.sqrt(input_noise(matrix, row))
+        write_wrdata(folder / f"noise_core_code5_source{index}.txt", [density])
+
+
+def test_noise_files_give_the_blocks_correlation_matrix(tmp_path):
+    known = np.array([[4e-18, 3e-20 - 5e-20j], [3e-20 + 5e-20j, 2e-21]])
+    write_source_pull(tmp_path, known)
+    assert blocks.read_noise(tmp_path, "core", 5)[4] == pytest.approx(known, rel=1e-6)
+
+
+def test_a_missing_noise_file_fails(tmp_path):
+    write_source_pull(tmp_path, np.diag([4e-18, 2e-21]), skip=3)
+    with pytest.raises(ModelError, match="no such file"):
+        blocks.read_noise(tmp_path, "core", 5)
+
+
+def test_a_failed_operating_point_fails_the_run(tmp_path):
+    # Two capacitors in series leave a floating node, and ngspice reports the
+    # failed operating point as warnings only.
+    deck = ("* floating node\nvin in 0 dc 1\nc1 in mid 1p\nc2 mid 0 1p\nr1 in 0 1k\n"
+            ".control\nop\nlet v_mid = v(mid)\necho \"v_mid = $&v_mid\"\n.endc\n.end\n")
+    with pytest.raises(ModelError, match="operating point failed"):
+        blocks._run(deck, tmp_path, "floating")
