@@ -87,6 +87,15 @@ wiring: layout
 noise:
 	$(PYTHON) tools/noise_breakdown.py
 
+# Model gain, S11 and NF against code at -40, 25 and 85 C on the sign-off
+# corners' process and supply, recorded in doc/records/. signoff reports FAIL
+# for a run whose one row has no limit, so its verdict is not used here, and
+# tools/records.py fails unless every corner printed every code.
+records: layout
+	mkdir -p build/records
+	-signoff run benches/records.toml --only spec >build/records/signoff.log 2>&1
+	$(PYTHON) tools/records.py
+
 # The generated files built again into build/rebuilt/, where sign-off holds
 # them equal to the committed ones.
 rebuilt: layout

@@ -3,6 +3,7 @@
 # plots.py  datasheet plots from the macro's own simulations
 # ==============================================================================
 
+import csv
 import json
 import os
 import re
@@ -27,6 +28,7 @@ FOLDER = bench.ROOT / "build" / "plots"
 OUTPUT = bench.ROOT / "doc" / "plots"
 CONFIG = "signoff/komet_lna.toml"
 GDS    = bench.ROOT / "build" / "gds"
+RECORDS = bench.ROOT / "doc" / "records" / "model_against_code.csv"
 
 CODES   = list(range(16))
 BAND_HZ = (2.40e9, 2.48e9)
@@ -111,6 +113,27 @@ def corner_header(corner):
         raise PlotError(f"{deck}: header does not hold the {process} models")
     (FOLDER / f"header_{corner}.spice").write_text(header)
     return header
+
+
+# ------------------------------------------------------------------------------
+# Model table
+# ------------------------------------------------------------------------------
+# The model's S21 against code at tt and 1.80 V, from the records that
+# `make records` writes.
+
+def model_gains():
+    try:
+        lines = [line for line in RECORDS.read_text().splitlines() if not line.startswith("#")]
+    except OSError as error:
+        raise PlotError(f"{RECORDS}: {error}; run make records first") from None
+    table = {}
+    for row in csv.DictReader(lines):
+        if row["process"] == "tt" and row["vdd_v"] == "1.80":
+            table.setdefault(int(row["temp_c"]), {})[int(row["code"])] = float(row["s21_db"])
+    for temp in GAIN_TEMPS:
+        if sorted(table.get(temp, {})) != CODES:
+            raise PlotError(f"{RECORDS}: no tt row for every code at {temp} C")
+    return {temp: table[temp] for temp in GAIN_TEMPS}
 
 
 # ------------------------------------------------------------------------------
@@ -393,6 +416,7 @@ def main():
     frequency, sparameters = sweep_sparameters(headers["tt"], netlist)
     noise_frequency, nf_db = sweep_noise(headers["tt"], netlist)
     by_temp, corners = gain_tables(headers, netlist)
+    model = model_gains()
     waveforms = {}
     for corner in ("ss_hot", "tt"):
         waveforms[corner] = esd_waveform(headers[corner], netlist, corner)
@@ -415,7 +439,9 @@ def main():
 
     print("gain_vs_code.png  tt, 1.80 V, S21 at 2.44 GHz")
     for temp, gains in by_temp.items():
-        print(f"  {temp:+g} C: code0 = {gains[0]:.2f}, code5 = {gains[5]:.2f}, code15 = {gains[15]:.2f}")
+        worst = max(abs(model[temp][code] - gains[code]) for code in CODES)
+        print(f"  {temp:+g} C: code0 = {gains[0]:.2f}, code5 = {gains[5]:.2f}, code15 = {gains[15]:.2f}, "
+              f"model less transistors at most {worst:.3f} dB")
 
     print("vdd_esd_pulse.png  0.5 A, 100 ns pulse into unpowered VDD")
     for corner, (_, _, peak) in waveforms.items():
@@ -434,7 +460,7 @@ def main():
     OUTPUT.mkdir(parents=True, exist_ok=True)
     paths = [
         plot_sparameters(frequency, sparameters, noise_frequency, nf_db),
-        plot_gain_vs_code(by_temp),
+        plot_gain_vs_code(by_temp, model),
         plot_esd(waveforms),
         plot_core(image, size),
         plot_after_trim(trimmed),
