@@ -82,16 +82,31 @@ def spice_number(text):
 
 
 def _subckt_lines(text, name):
-    """Instance lines of one subcircuit, comments and trailing $ notes removed."""
-    match = re.search(rf"^\.subckt\s+{name}\b[^\n]*\n(.*?)^\.ends\b", text, re.S | re.M | re.I)
-    if not match:
-        raise ModelError(f"no subcircuit {name}")
+    """Header and instance lines of one subcircuit.
+
+    Comments and trailing $ and ; notes are removed, + continuation lines
+    joined, and blanks around = dropped.
+    """
     lines = []
-    for line in match.group(1).splitlines():
-        line = line.split("$")[0].strip()
-        if line and not line.startswith("*"):
+    for line in text.splitlines():
+        line = re.split(r"[$;]", line)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ModelError("a continuation line opens the file")
+            lines[-1] += " " + line[1:].strip()
+        else:
             lines.append(line)
-    return match.group(0).splitlines()[0], lines
+    lines = [re.sub(r"\s*=\s*", "=", line) for line in lines]
+
+    starts = [i for i, line in enumerate(lines) if re.match(rf"\.subckt\s+{name}\b", line, re.I)]
+    if len(starts) != 1:
+        raise ModelError(f"no single subcircuit {name}")
+    ends = [i for i in range(starts[0], len(lines)) if re.match(r"\.ends\b", lines[i], re.I)]
+    if not ends:
+        raise ModelError(f"subcircuit {name} has no .ends")
+    return lines[starts[0]], lines[starts[0] + 1:ends[0]]
 
 
 def _parameters(words):
@@ -136,7 +151,13 @@ def macro_lumped(macro=bench.MACRO, passives=PASSIVES):
                 raise ModelError(f"{macro}: {name} has no single value")
             values[name] = spice_number(rest[0])
         elif nodes[-1] == "lna_inductor":
-            values[name] = spice_number(_parameters(rest).get("l", "missing"))
+            # Q, f0 or m on one instance would leave the model's equation
+            # behind, so an inductor may set its inductance alone.
+            parameters = _parameters(rest)
+            if set(parameters) != {"l"}:
+                raise ModelError(f"{macro}: {name} sets {', '.join(sorted(parameters))}; "
+                                 f"the model reads l alone")
+            values[name] = spice_number(parameters["l"])
         elif rest:
             raise ModelError(f"{macro}: {name} has parameters the model does not read")
 
@@ -145,10 +166,12 @@ def macro_lumped(macro=bench.MACRO, passives=PASSIVES):
     if [" ".join(line.split()) for line in inductor] != INDUCTOR_LINES:
         raise ModelError(f"{passives}: lna_inductor is not L with a series loss of 2 pi f0 L / Q")
     pad = [line.split() for line in _subckt_lines(passive_text, "lna_pad")[1]]
-    if len(pad) != 1 or [word.upper() for word in pad[0][1:3]] != ["PAD", "VSS"] or not pad[0][0].lower().startswith("c"):
+    if (len(pad) != 1 or len(pad[0]) != 4 or not pad[0][0].lower().startswith("c")
+            or [word.upper() for word in pad[0][1:3]] != ["PAD", "VSS"]):
         raise ModelError(f"{passives}: lna_pad is not one capacitor from PAD to VSS")
+    pad_value = re.sub(r"^c=", "", pad[0][3], flags=re.I)
 
-    lumped = Lumped(pad_f=spice_number(pad[0][3]), lg_h=values["xlg"], rg_ohm=values["rg"],
+    lumped = Lumped(pad_f=spice_number(pad_value), lg_h=values["xlg"], rg_ohm=values["rg"],
                     ls_h=values["xls"], ld_h=values["xld"], q=spice_number(defaults["q"]),
                     q_hz=spice_number(defaults["f0"]))
     rails = (values["rw_clamp_vdd"], values["rw_clamp_vss"])

@@ -62,6 +62,23 @@ def test_a_macro_the_model_does_not_describe_is_refused(tmp_path, old, new, mess
         blocks.macro_lumped(macro=copy_of_macro(tmp_path, old, new))
 
 
+@pytest.mark.parametrize("extra", ["q=5", "f0=1e9", "m=2"])
+def test_an_inductor_with_its_own_q_f0_or_m_is_refused(tmp_path, extra):
+    path = copy_of_macro(tmp_path, "lna_inductor  l=4.0n", f"lna_inductor  l=4.0n {extra}")
+    with pytest.raises(ModelError, match="reads l alone"):
+        blocks.macro_lumped(macro=path)
+
+
+def test_legal_spellings_of_the_same_macro_are_read(tmp_path):
+    # a continuation line, blanks around =, a ; note and c= on the pad
+    path = copy_of_macro(tmp_path, "xdac    IREF   TRIM0  TRIM1  TRIM2  TRIM3  ICORE",
+                         "xdac    IREF   TRIM0  TRIM1\n+ TRIM2  TRIM3  ICORE")
+    path.write_text(path.read_text().replace("lna_inductor  l=4.5n", "lna_inductor  l = 4.5n ; Lg"))
+    passives = tmp_path / "lna_passives.sp"
+    passives.write_text(blocks.PASSIVES.read_text().replace("cpad  PAD  VSS  161f", "cpad  PAD  VSS  c=161f"))
+    assert blocks.macro_lumped(macro=path, passives=passives) == blocks.macro_lumped()
+
+
 def test_an_inductor_of_another_equation_is_refused(tmp_path):
     text = blocks.PASSIVES.read_text().replace("{6.283185307*f0*l/q}", "{6.283185307*f0*l*q}")
     path = tmp_path / "lna_passives.sp"
