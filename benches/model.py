@@ -10,7 +10,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from komet_lna import bench, model
 from komet_lna.blocks import block_runs
-from komet_lna.trim import TESTER_CODES, trim_code
 
 
 def main():
@@ -18,10 +17,7 @@ def main():
     folder = env["folder"]
 
     # trimmed code, as the rf bench finds it
-    tester_header = bench.header_at(env["header"], bench.TESTER_TEMP, bench.TESTER_VDD)
-    steps = [("tester", bench.TESTER_TEMP, bench.TESTER_VDD, list(TESTER_CODES))]
-    readings = bench.gain_table(tester_header, env["netlist"], folder, "tester", steps)["tester"]
-    code = trim_code(readings)
+    _, code = bench.tester_trim(env["header"], env["netlist"], folder)
 
     # model from the block runs at the corner
     runs, lumped = block_runs(env["header"], env["netlist"], folder, [code], env["temp"], env["vdd"])

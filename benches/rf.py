@@ -10,7 +10,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from komet_lna import bench
-from komet_lna.trim import TESTER_CODES, trim_code
 
 
 # ------------------------------------------------------------------------------
@@ -40,10 +39,7 @@ def main():
     env = bench.environment()
     folder = env["folder"]
 
-    tester_header = bench.header_at(env["header"], bench.TESTER_TEMP, bench.TESTER_VDD)
-    steps = [("tester", bench.TESTER_TEMP, bench.TESTER_VDD, list(TESTER_CODES))]
-    readings = bench.gain_table(tester_header, env["netlist"], folder, "tester", steps)["tester"]
-    code = trim_code(readings)
+    readings, code = bench.tester_trim(env["header"], env["netlist"], folder)
 
     s21_db, s11_db = bench.sparameters(env["header"], env["netlist"], code, folder)
     nf_db, noise_bias = bench.noise_figure(env["header"], env["netlist"], code, folder, "noise")

@@ -30,7 +30,7 @@ A stack of two diodes (an M1 and an M2 replica) puts VCAS near 1.5 V, which a PM
 1.5 Power-law trim shape against the circuit
 --------------------------------------------
 
-The first-cut shape (gain as the 0.6 power of the core current) predicts a 5.4 dB step between codes 1 and 12. The circuit gives 2.9 dB because the shunt feedback and the de-Q'd load flatten gain against current, which puts the typical part at 0.53 times the shape's step, at the edge of the refusal. The trim now uses the shape and G* of the typical schematic run, written by komet_lna/typical.py into komet_lna/typical_gain.py. The trim authority is -2.44 dB at code 0 and +1.43 dB at code 15, less than the plan's 3.5 dB either way, and it is enough only because the spread before trim is -0.82 to +0.44 dB over the corners.
+The first-cut shape (gain as the 0.6 power of the core current) predicts a 5.4 dB step between codes 1 and 12. The circuit gives 2.9 dB because the shunt feedback and the de-Q'd load flatten gain against current, which puts the typical part at 0.53 times the shape's step, at the edge of the refusal. The trim now uses the shape and G* of a typical run, written by komet_lna/typical.py into komet_lna/typical_gain.py (from the model since the model was built, Section 9). The trim authority is -2.44 dB at code 0 and +1.43 dB at code 15, less than the plan's 3.5 dB either way, and it is enough only because the spread before trim is -0.82 to +0.44 dB over the corners.
 
 1.6 ngspice control language in the benches
 -------------------------------------------
@@ -71,6 +71,16 @@ The trim accepted `12=1_6.68`, full-width digits and non-ASCII digits as codes, 
 --------------------------------------
 
 The 2 ns maximum step of the tran bench read the tone gain 0.11 dB low at tt against a 5 ps step. A pulse source on a dummy node now puts breakpoints at most 10 ps apart from the start of the tone, and the gain reads 15.45 dB at tt (schematic, `signoff sim ... tran --corner tt`), with 23 s of run time. The lossless replacement of the junctions in the rf bench removed their leakage as well (0.81 uA at ff_hot), which moved the gate bias by 9.5 mV and the core current by 0.7 mA. A DC sink equal to the junctions' leakage at the bias now stands beside the capacitor, and the bench prints both gate biases and fails if they differ by more than 1 mV (0.30 mV at ff_hot, schematic).
+
+1.14 Floating node in the model's noise fixture
+-----------------------------------------------
+
+The first source networks of the model's noise runs had their own DC block in series with the 1 uF block of the port, which left a node with no DC path. ngspice reported a singular matrix and failed gmin and source stepping as warnings only, went on from another operating point with the core off, and the block's input noise read 11 times too high with no error. Each source network now has one capacitor, which is its DC block, and the block runs fail on any operating-point warning (tests/test_blocks.py).
+
+1.15 Noise of ngspice's S-parameter analysis
+--------------------------------------------
+
+The first model took each block's noise from ngspice's S-parameter analysis with noise (`sp ... 1`, the Cy matrices). The blocks cascaded within 0.004 dB of the same analysis on the whole macro, but both read 0.11 dB below the .noise run that the specification's NF row uses (2.36 against 2.47 dB at tt, code 5, extracted). The same difference appears on one nfet of M1's size at 10 mA (1.05 against 1.29 dB) and vanishes at 0.13 mA, so the S-parameter noise leaves out part of the kit's channel noise model (tnoimod 1) at high current. These were scratch runs of the fixture and the macro outside the project's benches. The model now takes each block's noise from .noise at five source impedances (Section 9).
 
 2. Noise at tt
 ==============
@@ -124,7 +134,7 @@ The least mu of the stab bench (1.0001 to 1.0003 over the corners) lies at 10 MH
 4. Sizes against the architecture
 =================================
 
-The design differs from the architecture in these places. The load carries an on-chip tank capacitor and a de-Q resistor beside Ld (Section 1.1). The cascode stack is a diode over a resistor, and the replica has its own cascode (Section 1.4). The macro carries the clamp's rail resistance computed from the drawn clamp (Section 6), and Rg is 0.57 ohm, not 0.27 ohm, because the drawn fingers' end contacts add to the poly. The trim reach above code 5 is 1.52 dB on the extracted macro, under the architecture's 1.56 dB line, and the refusal rule of the trim covers the rest (Section 1.11). The clamp has 64 fingers (640 um), not 600 um.
+The design differs from the architecture in these places. The load carries an on-chip tank capacitor and a de-Q resistor beside Ld (Section 1.1). The cascode stack is a diode over a resistor, and the replica has its own cascode (Section 1.4). The macro carries the clamp's rail resistance computed from the drawn clamp (Section 6), and Rg is 0.57 ohm, not 0.27 ohm, because the drawn fingers' end contacts add to the poly. The trim reach above code 5 is 1.52 dB on the extracted macro, under the architecture's 1.56 dB line, and the refusal rule of the trim covers the rest (Section 1.11). The clamp has 64 fingers (640 um), not 600 um. The VDD decoupling MIM that the architecture puts in lna_amp was not drawn, so the macro relies on the chip's supply network to hold VDD at RF. Every bench feeds VDD through 1 ohm, and the datasheet asks for 1 ohm or less at 2.44 GHz, about 65 pF. The core's free area would hold about 10 pF of MIM, which behind a 1 nH bond wire leaves VDD near 10 ohm at 2.44 GHz (Section 9.3).
 
 5. Crossings
 ============
@@ -392,3 +402,51 @@ Each failure met while the leaves and the core were drawn is listed with its cau
    * - lna_core
      - met3.3c at the clamp rail ends
      - the junctions sat 0.3 um below the clamp; moved to 0.8 um.
+
+9. Model
+========
+
+komet_lna/model.py is a cascade of noisy two-ports: the bench's 22 pF DC block, the pad, the junctions, Lg, Rg, the core, Ld and the buffer. The lumped parts are written from their equations, with the values that komet_lna/blocks.py reads from cells/komet_lna.sp and models/lna_passives.sp after checking every instance of the macro against the model's topology. The junctions, the core (lna_amp with Ls) and the buffer come from two block runs at the corner. Both hold the macro's DC network with the DAC, clamp and wiring, with the junctions, the buffer and Ld fed from the core through 1 H chokes, so each block sits at the macro's own bias and is measured alone at its ports. One run takes the S-parameters of five ports. The other takes each block's input-referred .noise at five source impedances (about 50, 10 and 200 ohm, and 50 ohm with +j100 and -j100 ohm), and fits the four real noise parameters of its ABCD correlation matrix. The fit must meet the two-port law within 1e-3 at every frequency, and it met it within 3e-7 at tt.
+
+9.1 Agreement
+-------------
+
+MODELTABLE
+
+9.2 Trim shape from the model
+-----------------------------
+
+komet_lna/typical.py writes the trim's shape and G* from the model at tt, 25 C and 1.80 V (S-parameter run alone, 16 codes, 25 s). G* is 15.020 dB, 0.044 dB under the transistors' 15.064 dB, and the shape is within 0.006 dB of the transistors' at every code. The lower G* moved the ss corners from code 4 to code 3, because their predicted gains at codes 3 and 4 lie 0.18 and 0.22 dB from G*. The ss_hot part now trims to 14.03 dB instead of 14.45 dB, and its error after trim is -0.55 dB against the typical part at 85 C.
+
+9.3 Supply coupling
+-------------------
+
+The model has no supply node, and Ld returns to an ideal ground in it. In the macro, Ld, RL and Cd return to VDD, which the benches feed through 1 ohm, and the buffer's drain current flows through the same 1 ohm. In the block run's five-port S-matrix, the buffer's output reaches the core's drain at -38.6 dB through it. This coupling is the model's S21 error (-0.044 dB at tt, -0.073 dB at ss and 85 C) and most of its S11 error. With the feed at 1 uohm in both the fixture and the macro, the model and the transistors agree within 0.0001 dB in S21 and NF at tt. These were scratch runs outside the project's benches. The model's S21 and S11 errors are held by rows of the project (within 0.3 and 1.0 dB), beside the NF row of the specification.
+
+9.4 Records
+-----------
+
+`make records` runs the model at every code on the process and supply of each sign-off corner at -40, 25 and 85 C (benches/records.toml, nine corners, about 3 minutes on 8 cores) and tools/records.py writes doc/records/model_against_code.csv. Its extremes are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, supply
+     - Temperature (C)
+     - S21 code 0 / 5 / 15 (dB)
+     - NF code 0 / 5 / 15 (dB)
+   * - tt, 1.80 V
+     - -40 / 25 / 85
+     - 13.32 / 15.77 / 17.25, 12.46 / 15.02 / 16.53, 11.81 / 14.53 / 16.09
+     - 2.40 / 1.89 / 1.60, 3.16 / 2.47 / 2.08, 3.86 / 2.99 / 2.52
+   * - ss, 1.62 V
+     - -40 / 25 / 85
+     - 13.63 / 16.19 / 17.71, 12.66 / 15.28 / 16.79, 11.98 / 14.72 / 16.19
+     - 2.50 / 1.95 / 1.64, 3.31 / 2.58 / 2.16, 4.05 / 3.14 / 2.64
+   * - ff, 1.98 V
+     - -40 / 25 / 85
+     - 12.65 / 15.00 / 16.40, 11.79 / 14.32 / 15.80, 11.67 / 14.09 / 15.44
+     - 2.34 / 1.86 / 1.59, 3.08 / 2.42 / 2.05, 3.57 / 2.85 / 2.45
+
+The worst NF in the records is 4.05 dB at code 0 on ss at 85 C, under the 4.5 dB limit, so no code misses it at these nine points.
+

@@ -151,3 +151,38 @@ The first circuit was read as netlists and waveforms, its benches were run at cr
      - open, listed
      - No compact model of the kit gives a junction's voltage at an ampere. The esd_rfin bench simulates the clamp path at the RFIN current and adds a junction drop estimated from the drawn geometry, against the oxide limit in the design notes.
      - esd_rfin bench; signoff/pending row rfin_esd
+
+4. Review of the model
+======================
+
+The model, its block runs, its bench and their tests were read by a reviewer who had no part in them, with scratch runs of the fixture and the macro at tt and at ss, 85 C. The reviewer confirmed that the model and the transistors agree within 0.0001 dB in S21 and NF at tt when the supply feed is ideal, and reported the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - #
+     - Failing case
+     - State
+     - Fix or reason
+     - Covered by
+   * - M1
+     - An inductor line with its own Q (Ld with q=5) was read with the file's default Q of 10. The transistors then read S21 1.2 dB and S11 1.6 dB lower than the model, while the model's NF moved 0.07 dB, so the NF agreement row still passed and the model's own rows judged a wrong model.
+     - fixed
+     - The macro reading refuses an inductor that sets anything but l (q, f0 or m). The model's S21 and S11 errors are now held by rows of the project, within 0.3 and 1.0 dB.
+     - tests/test_blocks.py; model bench rows model_s21_agreement and model_s11_agreement
+   * - M2
+     - The model has no supply node. The benches feed VDD through 1 ohm, which couples the buffer's current into the tank's return, so the model reads S21 0.044 dB low and S11 0.25 dB high at tt, and the trim's G* from the model sits 0.044 dB under the transistors' typical gain.
+     - kept
+     - The coupling belongs to the bench's supply feed, not to a block. The errors are printed at every corner and held by the agreement rows, and the lower G* is in the design notes (Section 9.2).
+     - model bench; design notes, Section 9.3
+   * - M3
+     - The macro reading refused legal SPICE: a + continuation line, blanks around =, a ; note, and c= on the pad capacitor.
+     - fixed
+     - Continuation lines are joined, notes dropped and blanks around = removed before the lines are matched.
+     - tests/test_blocks.py
+   * - M4
+     - While M2 was examined, the VDD decoupling MIM that the architecture puts in lna_amp was found missing from the drawn macro, so VDD is held at RF only by the supply network.
+     - open
+     - Not drawn. The free area of the core holds about 10 pF of MIM (5400 um2 at 2 fF/um2), which would hold VDD near 10 ohm at 2.44 GHz behind a 1 nH bond wire, not near the 1 ohm that every bench feeds it through. The datasheet asks the chip's supply network for 1 ohm or less at 2.44 GHz (about 65 pF), which is the chip's decoupling, not the macro's.
+     - datasheet, Section 3; design notes, Section 4

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from komet_lna.measure import noise_figure_db, read_figures, read_wrdata, worst_in_band
+from komet_lna.trim import TESTER_CODES, trim_code
 
 ROOT   = Path(__file__).resolve().parents[1]
 MACRO  = ROOT / "cells" / "komet_lna.sp"
@@ -227,6 +228,14 @@ def gain_table(header, netlist, folder, name, steps):
     for label, code, key in wanted:
         table.setdefault(label, {})[code] = values[key]
     return table
+
+
+def tester_trim(header, netlist, folder):
+    """Tester readings at 25 C and 1.80 V on the corner's process, and the code the trim returns."""
+    tester_header = header_at(header, TESTER_TEMP, TESTER_VDD)
+    steps = [("tester", TESTER_TEMP, TESTER_VDD, list(TESTER_CODES))]
+    readings = gain_table(tester_header, netlist, folder, "tester", steps)["tester"]
+    return readings, trim_code(readings)
 
 
 # ------------------------------------------------------------------------------
