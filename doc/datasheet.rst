@@ -1,0 +1,405 @@
+=====================
+komet-lna datasheet
+=====================
+
+1. Description
+==============
+
+komet-lna is the 2.44 GHz receive low-noise amplifier of a SKY130 wireless microcontroller, delivered as a hard macro. The RF pin, its ground-shielded pad and two protection junctions form the shunt arm of the input match, and the gate inductor Lg is its series arm, so the protection is part of the match and costs almost no noise figure. A cascode common-source core with RC shunt-shunt feedback and source degeneration drives a tuned, de-Q'd load, and a source follower drives the 50 ohm input of the mixer. Gain is trimmed in production by the core bias current, which a 4-bit PMOS mirror DAC sets from a 20 uA reference. An RC-triggered, gate-driven clamp protects VDD.
+
+::
+
+                                    VDD
+                                     |
+                                    Ld  4.0 nH
+                                     |
+ RFIN --+-- Lg 4.5 nH -- Rg -- GATE [lna_amp] DRAIN ----- IN [lna_buffer] OUT --- RFOUT
+        |                        SOURCE  IBIAS ICAS          IBIAS
+  pad 161 fF                       |       ^    ^              ^
+  [lna_esd_diodes]                 Ls      |    |              |
+        |                        0.4 nH  ICORE ICAS           IBUF
+       VSS                         |     [lna_trim_dac] <--- IREF, TRIM[3:0]
+                                  VSS    [lna_esd_clamp] from VDD to VSS
+
+The five blocks in brackets are drawn as one core of 198.3 x 175.5 um. The pad, the three inductors (Q of 10 at 2.44 GHz) and the package sit outside it. The macro holds no synthesised logic: the trim code comes in on four static pins and the DAC decodes it with one inverter pair a bit, so the macro has no logic bench or flow.
+
+The main figures at the typical corner (tt, 1.80 V, 25 C, trim code 5) are given below, from the transistors with the drawn core extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Typical
+   * - Transducer gain S21 at 2.44 GHz
+     - 15.1 dB
+   * - Noise figure at 2.44 GHz, pad and protection included
+     - 2.47 dB
+   * - Input match S11, 2.40 to 2.48 GHz
+     - -21.6 dB
+   * - Supply power
+     - 18.3 mW
+   * - Input 1 dB compression point
+     - -17.6 dBm
+   * - Input third-order intercept
+     - -6.5 dBm
+
+2. Pins
+=======
+
+The macro is the subcircuit komet_lna in cells/komet_lna.sp, and its pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - RFIN
+     - input
+     - RF input, at the gate bias of the input device (about 0.82 V). AC-couple with 47 pF or less.
+   * - RFOUT
+     - output
+     - RF output, AC-coupled inside the macro, drives a 50 ohm load.
+   * - IREF
+     - input
+     - Bias reference, 20 uA sunk from the pin. The sink must work down to 0.2 V.
+   * - TRIM0 to TRIM3
+     - input
+     - Trim code, TRIM3 the most significant bit, CMOS levels from VDD. Static in operation.
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V.
+   * - VSS
+     - supply
+     - Ground.
+
+3. Operating conditions
+=======================
+
+Every figure of this datasheet holds over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+   * - Supply VDD
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 25
+     - 85
+     - C
+   * - Reference current sunk from IREF
+     -
+     - 20
+     -
+     - uA
+   * - RFIN coupling capacitor
+     -
+     - 22
+     - 47
+     - pF
+   * - RFOUT load
+     -
+     - 50
+     -
+     - ohm
+   * - Supply impedance at 2.44 GHz, seen from VDD
+     -
+     -
+     - 1
+     - ohm
+
+The macro has no VDD decoupling of its own. Every figure here was simulated with the supply fed through 1 ohm, which holds VDD at RF, so the supply network at the macro must present 1 ohm or less at 2.44 GHz (for example 65 pF of decoupling beside the macro, if a capacitor alone does it).
+
+4. Absolute ratings and ESD
+===========================
+
+The ratings below are the ones simulated for the macro. No stress beyond the operating conditions was simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Rating or figure
+     - Source and run
+   * - Supply VDD
+     - 1.98 V, the top of the operating range
+     - the kit's 1.8 V devices; nothing above 1.98 V was simulated
+   * - 0.5 A, 100 ns pulse with 10 ns edges into unpowered VDD
+     - VDD peaks at 2.96 V at most (limit 3.3 V)
+     - extracted, esd bench, worst of the five corners (ss_hot)
+   * - Clamp leakage at 1.98 V and 85 C
+     - 0.008 uA at most (limit 10 uA)
+     - extracted, powerup bench (ff)
+   * - 2 kV HBM pulse into RFIN (1.33 A)
+     - not rated: M1's gate-source is estimated at 10.9 to 38.3 V against an oxide limit of 4.15 V
+     - estimate, not a simulation of the junctions, esd_rfin bench
+
+The RFIN figure is an estimate because no compact model of the kit gives a junction's voltage at an ampere. It is built from the clamp path simulated at 1.33 A and a lower bound of the junction drop from the drawn contacts (design notes, Section 7). RFIN must therefore be protected at the package or board for 2 kV HBM, or handled as a 0 V HBM pin.
+
+5. Electrical characteristics
+=============================
+
+The table below gives each figure's minimum, typical and maximum over the five sign-off corners: tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with slow resistors and capacitors on ss and fast ones on ff. Typical is tt. Every figure comes from the transistors with the five drawn leaves extracted (Magic, capacitance only) and the core's extracted wiring, beside the undrawn pad, inductors, Rg and clamp rails, in the CI run of `signoff run signoff/komet_lna.toml` named in Section 11. The rows after trim use the code that the production trim returns at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+     - Limit
+     - Bench
+   * - S21 at 2.44 GHz after trim
+     - 14.03
+     - 15.06
+     - 15.82
+     - at least 11 dB
+     - rf
+   * - Tone gain from power-up, after trim
+     - 14.00
+     - 15.02
+     - 15.78
+     - at least 11 dB
+     - rf
+   * - Noise figure at 2.44 GHz, after trim
+     - 1.71
+     - 2.47
+     - 3.24
+     - at most 4.5 dB
+     - rf
+   * - S11, worst from 2.40 to 2.48 GHz, after trim
+     - -27.2
+     - -21.6
+     - -17.0
+     - at most -8 dB
+     - rf
+   * - NF less NF with lossless junctions
+     - -0.000
+     - -0.000
+     - 0.003
+     - at most 0.3 dB (stretch)
+     - rf
+   * - Gain after trim less typical gain at the same temperature
+     - -0.55
+     - 0.00
+     - +0.34
+     - within 1.0 dB
+     - trim
+   * - Gain at code 5 less typical gain, before trim
+     - -0.79
+     - 0.00
+     - +0.45
+     - printed
+     - trim
+   * - Least mu-factor, 10 MHz to 20 GHz, codes 0 and 15
+     - 1.0002
+     - 1.0002
+     - 1.0003
+     - at least 1
+     - stab
+   * - Supply power at code 5
+     -
+     - 18.33
+     -
+     - at most 22 mW
+     - tran
+   * - Model NF less transistor NF, after trim
+     - 0.003
+     - 0.004
+     - 0.008
+     - within 0.3 dB
+     - model
+
+Units are dB unless a row names another. The gain error after trim was also run on 30 fixed mismatch samples of the trim DAC at tt, where it spans -0.14 to +0.16 dB.
+
+6. Production trim
+==================
+
+The tester measures S21 with a 2.44 GHz tone at 25 C and 1.80 V at codes 1 and 12, and waits at least 10 gate-settling time constants after each code change (Section 7). The procedure, komet_lna/trim.py, fits the two readings to the stored gain-against-code shape and returns the code whose predicted gain is nearest G*:
+
+::
+
+   python3 -m komet_lna.trim 1=13.27 12=16.33
+   code = 5
+
+The shape and G* (15.02 dB) are generated from the Python model of Section 10 at tt, 25 C and 1.80 V into komet_lna/typical_gain.py, which sign-off holds equal to a fresh build. The trim reaches -2.57 dB at code 0 and +1.51 dB at code 15 from code 5. It refuses, with exit code 2, a missing, non-finite or non-ASCII reading, a reading outside -10 to 40 dB, a step between the two codes outside 0.5 to 2 times the stored step, and a part whose predicted gain at code 0 or 15 misses G* by more than 0.50 dB. The codes that the trim returns at the sign-off corners are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tester, code 1 (dB)
+     - Tester, code 12 (dB)
+     - Code
+     - S21 after trim (dB)
+     - S21 at code 5 (dB)
+   * - tt
+     - 13.27
+     - 16.33
+     - 5
+     - 15.06
+     - 15.06
+   * - ss_cold
+     - 13.73
+     - 16.87
+     - 3
+     - 15.54
+     - 16.26
+   * - ss_hot
+     - 13.73
+     - 16.87
+     - 3
+     - 14.03
+     - 14.79
+   * - ff_cold
+     - 12.41
+     - 15.44
+     - 9
+     - 15.82
+     - 15.01
+   * - ff_hot
+     - 12.41
+     - 15.44
+     - 9
+     - 14.92
+     - 14.11
+
+7. Wake-up
+==========
+
+The gate bias of the input device is set through Rb (12.9 kohm) and settles with the RFIN coupling capacitor, and the core current follows it. The wakeup bench gives the time for the supply current to come within 1% of its final value and stay there, after the end of a 10 us VDD ramp with 22 pF and 47 pF blocks at code 5, and after a trim code step from 5 to 12 with the 22 pF block. The figures below are from the transistors with the drawn core extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - After the ramp, 22 pF (us)
+     - After the ramp, 47 pF (us)
+     - After a code step, 22 pF (us)
+   * - tt
+     - 0
+     - 0.07
+     - 1.22
+   * - ss_cold
+     - 0
+     - 0
+     - 1.33
+   * - ss_hot
+     - 0
+     - 0.01
+     - 1.40
+   * - ff_cold
+     - 0
+     - 0
+     - 1.06
+   * - ff_hot
+     - 0
+     - 0.47
+     - 1.07
+
+During a 10 us ramp the gate follows the bias through Rb, so with 22 pF the part is awake when the ramp ends, and with 47 pF it needs at most 0.47 us more. A faster ramp was not simulated. The gate then settles with the time constant of Rb and the coupling capacitor, 0.28 us with 22 pF and 0.61 us with 47 pF. The tester's wait of 10 time constants after a code change is longer than the 1.40 us that a step from code 5 to 12 takes at any corner.
+
+8. Figures beyond the specification
+===================================
+
+The figures below are printed rows of the sign-off at tt and code 5, from the transistors with the drawn core extracted. They have no limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Typical
+     - Bench
+   * - Output match S22, worst from 2.40 to 2.48 GHz
+     - -6.9 dB
+     - ports
+   * - Reverse isolation S12 at 2.44 GHz
+     - -52.2 dB
+     - ports
+   * - Input 1 dB compression point at 2.44 GHz, available power
+     - -17.6 dBm
+     - linearity
+   * - Input third-order intercept, tones at 2.44 and 2.46 GHz
+     - -6.5 dBm
+     - linearity
+
+The follower's output is only loosely matched to 50 ohm, because its 1/gm and the 5 pF coupling capacitor are sized for gain into the mixer and not for S22. The intercept is fitted to tones of -45, -40 and -35 dBm, where the third-order products rise with a slope of 3.03. Compression is read on a single-tone sweep from -40 to -12 dBm.
+
+9. Typical curves
+=================
+
+Each plot is made by tools/plots.py (`make plots`) from simulations of the transistors with the drawn leaves extracted, except the dashed curves of Figure 2, which come from the model's records (Section 10).
+
+.. figure:: plots/sparameters.png
+
+   Figure 1. S21, S11, S22 and noise figure from 1 to 5 GHz at tt, 25 C, 1.80 V and code 5.
+
+.. figure:: plots/gain_vs_code.png
+
+   Figure 2. S21 at 2.44 GHz against trim code at -40, 25 and 85 C (tt, 1.80 V), transistors and model. The model is within 0.05 dB of the transistors at every code.
+
+.. figure:: plots/gain_after_trim.png
+
+   Figure 3. S21 at 2.44 GHz at each sign-off corner after trim and at code 5.
+
+.. figure:: plots/vdd_esd_pulse.png
+
+   Figure 4. VDD of the unpowered macro during the 0.5 A, 100 ns pulse, at ss_hot and tt.
+
+.. figure:: plots/core_layout.png
+
+   Figure 5. The drawn core, lna_core.
+
+10. Model
+=========
+
+komet_lna/model.py models the macro as a cascade of noisy two-ports: the tester's 22 pF DC block, the pad, the protection junctions, Lg with its loss, Rg, the core (lna_amp with Ls), Ld, and the buffer into 50 ohm. Each two-port carries its noise as the ABCD correlation matrix of a series voltage and a shunt current at its input, and scikit-rf cascades them. The pad and the inductors are written from their equations with the values read from the macro's own files. The junctions, the core and the buffer come from block runs at the corner (komet_lna/blocks.py), which bias every block as in the macro and measure it alone at its own ports: S-parameters from ngspice's S-parameter analysis, and noise from .noise at five source impedances, fitted to the four noise parameters. No parameter is fitted to the macro's own S21 or NF.
+
+The model bench runs at every sign-off corner at the trimmed code, against the same macro on transistors. Its agreement is listed below (CI run of Section 11).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - NF, model (dB)
+     - NF error (dB)
+     - S21 error (dB)
+     - S11 error (dB)
+   * - tt
+     - 5
+     - 2.471
+     - +0.004
+     - -0.044
+     - +0.25
+   * - ss_hot
+     - 4
+     - 3.245
+     - +0.008
+     - -0.072
+     - +0.13
+   * - ff_hot
+     - 9
+     - 2.623
+     - +0.003
+     - -0.024
+     - +0.40
+
+The model has no supply node. Nearly all of its S21 and S11 error is the coupling of the buffer's current into the tank's return through the 1 ohm supply feed of the benches, which the cascade leaves out. Gain, S11 and NF against code at -40, 25 and 85 C on each corner's process and supply are recorded in doc/records/model_against_code.csv, made by `make records` (about 3 minutes on 8 cores).
+
+11. Sign-off
+============
+
+The figures of this datasheet come from one run of `bash .ci/run` in a fresh clone with an empty HOME, which builds the layouts and the generated files and runs `signoff run` on every configuration in signoff/. The run is named below with its verdicts.
+
+CIRUN

@@ -96,7 +96,10 @@ make signoff
 |---|---|
 | layout | draws each leaf and the core with Magic into build/gds/ |
 | crossings | runs the shortest bench of each block at the crossing corners, outside CI |
-| typical | regenerates the trim's stored typical gain from the extracted macro at tt |
+| typical | regenerates the trim's stored typical gain shape and G* from the model at tt |
+| rebuilt | builds the generated files again into build/rebuilt/, where sign-off compares them with the committed ones |
+| records | runs the model at every code at -40, 25 and 85 C on each corner's process and supply, into doc/records/ |
+| plots | remakes the datasheet's plots in doc/plots/ |
 | wiring | regenerates the core's inter-block wiring from its extraction |
 | noise | prints the noise factor terms of the schematic macro at tt |
 
@@ -105,9 +108,9 @@ make signoff
 | cells/ | the five leaf blocks, the core and the macro, hand-written SPICE; the core's extracted wiring, generated |
 | layout/ | one Magic Tcl script for each leaf and one for the core |
 | models/ | lumped inductors (Q of 10) and the pad model |
-| benches/ | ngspice decks, the rf and trim command benches, the macro's cells and benches for the sign-off configurations |
-| komet_lna/ | production trim, measurements, deck helpers, stored typical gain, core wiring generator |
+| benches/ | ngspice decks, the command benches (rf, trim, model, linearity), the macro's cells and benches for the sign-off configurations, the records configuration |
+| komet_lna/ | production trim, the model and its block runs, measurements, deck helpers, stored typical gain, core wiring generator |
 | tests/ | pytest cases; test inputs in tests/cases/, planted faults in tests/faults/ |
-| tools/ | noise breakdown of the macro |
-| doc/ | design review and design notes |
+| tools/ | noise breakdown of the macro, datasheet plots, model records |
+| doc/ | datasheet with its plots and the model's records, design review and design notes |
 | signoff/ | sign-off configurations of the macro, its crossings, each drawn block and the core, the locked limits and the pending list |
