@@ -166,7 +166,7 @@ The table below gives each figure's minimum, typical and maximum over the five s
      - at least 11 dB
      - rf
    * - Tone gain from power-up, after trim
-     - 14.00
+     - 13.98
      - 15.02
      - 15.78
      - at least 11 dB
@@ -174,19 +174,19 @@ The table below gives each figure's minimum, typical and maximum over the five s
    * - Noise figure at 2.44 GHz, after trim
      - 1.71
      - 2.47
-     - 3.24
+     - 3.37
      - at most 4.5 dB
      - rf
    * - S11, worst from 2.40 to 2.48 GHz, after trim
      - -27.2
      - -21.6
-     - -17.0
+     - -15.8
      - at most -8 dB
      - rf
    * - NF less NF with lossless junctions
-     - -0.000
-     - -0.000
-     - 0.003
+     - -0.0002
+     - -0.0001
+     - 0.0025
      - at most 0.3 dB (stretch)
      - rf
    * - Gain after trim less typical gain at the same temperature
@@ -214,13 +214,13 @@ The table below gives each figure's minimum, typical and maximum over the five s
      - at most 22 mW
      - tran
    * - Model NF less transistor NF, after trim
-     - 0.003
-     - 0.004
-     - 0.008
+     - +0.002
+     - +0.004
+     - +0.008
      - within 0.3 dB
      - model
 
-Units are dB unless a row names another. The gain error after trim was also run on 30 fixed mismatch samples of the trim DAC at tt, where it spans -0.14 to +0.16 dB.
+Units are dB unless a row names another. The gain error after trim was also run on 30 fixed mismatch samples of the trim DAC at tt, where it spans -0.19 to +0.10 dB.
 
 6. Production trim
 ==================
@@ -232,7 +232,7 @@ The tester measures S21 with a 2.44 GHz tone at 25 C and 1.80 V at codes 1 and 1
    python3 -m komet_lna.trim 1=13.27 12=16.33
    code = 5
 
-The shape and G* (15.02 dB) are generated from the Python model of Section 10 at tt, 25 C and 1.80 V into komet_lna/typical_gain.py, which sign-off holds equal to a fresh build. The trim reaches -2.57 dB at code 0 and +1.51 dB at code 15 from code 5. It refuses, with exit code 2, a missing, non-finite or non-ASCII reading, a reading outside -10 to 40 dB, a step between the two codes outside 0.5 to 2 times the stored step, and a part whose predicted gain at code 0 or 15 misses G* by more than 0.50 dB. The codes that the trim returns at the sign-off corners are listed below.
+The shape and G* (15.02 dB) are generated from the Python model of Section 10 at tt, 25 C and 1.80 V into komet_lna/typical_gain.py, which sign-off holds equal to a fresh build. The trim reaches -2.57 dB at code 0 and +1.51 dB at code 15 from code 5. It refuses, with exit code 2, a missing, non-finite or non-ASCII reading, a reading outside -10 to 40 dB, a step between the two codes outside 0.5 to 2 times the stored step, and a part whose predicted gain at code 0 or 15 misses G* by more than 0.50 dB. The codes that the trim returns at the sign-off corners are listed below, from the runs of tools/plots.py (`make plots`) on the transistors with the drawn leaves extracted. They equal the codes of the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -382,12 +382,24 @@ The model bench runs at every sign-off corner at the trimmed code, against the s
      - +0.004
      - -0.044
      - +0.25
+   * - ss_cold
+     - 3
+     - 2.097
+     - +0.005
+     - -0.066
+     - +0.21
    * - ss_hot
-     - 4
-     - 3.245
+     - 3
+     - 3.377
      - +0.008
-     - -0.072
-     - +0.13
+     - -0.071
+     - +0.11
+   * - ff_cold
+     - 9
+     - 1.711
+     - +0.002
+     - -0.020
+     - -0.03
    * - ff_hot
      - 9
      - 2.623
@@ -402,4 +414,28 @@ The model has no supply node. Nearly all of its S21 and S11 error is the couplin
 
 The figures of this datasheet come from one run of `bash .ci/run` in a fresh clone with an empty HOME, which builds the layouts and the generated files and runs `signoff run` on every configuration in signoff/. The run is named below with its verdicts.
 
-CIRUN
+The run was made on commit ae02b76 and took 12.6 minutes on 8 cores. Its results are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Verdict
+     - Checks
+   * - (tests)
+     - passed
+     - 284 pytest cases
+   * - signoff/komet_lna.toml
+     - SIGNOFF PASS
+     - rebuilt 2 of 2, spec 17 of 17 at the five corners and 30 mismatch samples, faults 2 of 2
+   * - signoff/komet_lna_crossings.toml
+     - SIGNOFF PASS
+     - spec 5 of 5 at ss with res and cap low, -40 and 85 C
+   * - signoff/lna_amp.toml, lna_buffer.toml, lna_trim_dac.toml, lna_esd_diodes.toml, lna_esd_clamp.toml
+     - SIGNOFF PASS
+     - DRC, LVS and one row on the block alone, extracted, five corners
+   * - signoff/lna_core.toml
+     - SIGNOFF PASS
+     - DRC, LVS, the S21 row, fault 1 of 1
+
+The planted faults were caught as follows: the clamp's gate strapped to VSS raised VDD to 10.0 to 10.3 V in the esd bench, the pad model written as 1.61 pF moved the model's S11 to -7.3 to -5.7 dB at every corner, and a via left out of the core's IBUF route failed the core's LVS. The one item still open is the RFIN protection at 2 kV HBM (Section 4), listed in signoff/pending.

@@ -406,17 +406,65 @@ Each failure met while the leaves and the core were drawn is listed with its cau
 9. Model
 ========
 
-komet_lna/model.py is a cascade of noisy two-ports: the bench's 22 pF DC block, the pad, the junctions, Lg, Rg, the core, Ld and the buffer. The lumped parts are written from their equations, with the values that komet_lna/blocks.py reads from cells/komet_lna.sp and models/lna_passives.sp after checking every instance of the macro against the model's topology. The junctions, the core (lna_amp with Ls) and the buffer come from two block runs at the corner. Both hold the macro's DC network with the DAC, clamp and wiring, with the junctions, the buffer and Ld fed from the core through 1 H chokes, so each block sits at the macro's own bias and is measured alone at its ports. One run takes the S-parameters of five ports. The other takes each block's input-referred .noise at five source impedances (about 50, 10 and 200 ohm, and 50 ohm with +j100 and -j100 ohm), and fits the four real noise parameters of its ABCD correlation matrix. The fit must meet the two-port law within 1e-3 at every frequency, and it met it within 3e-7 at tt.
+komet_lna/model.py is a cascade of noisy two-ports: the bench's 22 pF DC block, the pad, the junctions, Lg, Rg, the core, Ld and the buffer. The lumped parts are written from their equations, with the values that komet_lna/blocks.py reads from cells/komet_lna.sp and models/lna_passives.sp after checking every instance of the macro against the model's topology. The junctions, the core (lna_amp with Ls) and the buffer come from two block runs at the corner. Both hold the macro's DC network with the DAC, clamp and wiring, with the junctions, the buffer and Ld fed from the core through 1 H chokes, so each block sits at the macro's own bias and is measured alone at its ports. One run takes the S-parameters of five ports. The other takes each block's input-referred .noise at five source impedances (about 50, 10 and 200 ohm, and 50 ohm with +j100 and -j100 ohm), and fits the four real noise parameters of its ABCD correlation matrix. The fit must meet the two-port law within 1e-3 at every frequency, and it met it within 3e-7 at tt (`signoff sim signoff/komet_lna.toml model --corner tt`).
 
 9.1 Agreement
 -------------
 
-MODELTABLE
+The model bench (benches/model.py) trims the part from the transistors' tester readings, builds the model at the corner and the trimmed code, and runs the same macro on transistors. The figures below are from the CI run of commit ae02b76, extracted, at the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - NF model / transistors (dB)
+     - NF error (dB)
+     - S21 error (dB)
+     - S11 error (dB)
+     - NF penalty model / transistors (dB)
+   * - tt
+     - 5
+     - 2.471 / 2.467
+     - +0.004
+     - -0.044
+     - +0.25
+     - 0.0007 / -0.0001
+   * - ss_cold
+     - 3
+     - 2.097 / 2.092
+     - +0.005
+     - -0.066
+     - +0.21
+     - 0.0007 / 0.0001
+   * - ss_hot
+     - 3
+     - 3.377 / 3.368
+     - +0.008
+     - -0.071
+     - +0.11
+     - 0.0009 / 0.0002
+   * - ff_cold
+     - 9
+     - 1.711 / 1.709
+     - +0.002
+     - -0.020
+     - -0.03
+     - 0.0005 / -0.0002
+   * - ff_hot
+     - 9
+     - 2.623 / 2.620
+     - +0.003
+     - -0.024
+     - +0.40
+     - 0.0017 / 0.0025
+
+The junctions' loss term of the model (its NF less its NF with the junctions as their own susceptance) is printed beside the transistors' stretch-row figure. Both are under 0.003 dB at every corner and agree within 0.0008 dB, so the loss of the drawn junctions costs no measurable noise figure.
 
 9.2 Trim shape from the model
 -----------------------------
 
-komet_lna/typical.py writes the trim's shape and G* from the model at tt, 25 C and 1.80 V (S-parameter run alone, 16 codes, 25 s). G* is 15.020 dB, 0.044 dB under the transistors' 15.064 dB, and the shape is within 0.006 dB of the transistors' at every code. The lower G* moved the ss corners from code 4 to code 3, because their predicted gains at codes 3 and 4 lie 0.18 and 0.22 dB from G*. The ss_hot part now trims to 14.03 dB instead of 14.45 dB, and its error after trim is -0.55 dB against the typical part at 85 C.
+komet_lna/typical.py writes the trim's shape and G* from the model at tt, 25 C and 1.80 V (S-parameter run alone, 16 codes, 25 s). G* is 15.020 dB, 0.044 dB under the transistors' 15.064 dB, and the shape is within 0.006 dB of the transistors' at every code. The lower G* moved the ss corners from code 4 to code 3, because their predicted gains at codes 3 and 4 lie 0.18 and 0.22 dB from G*. The ss_hot part now trims to 14.03 dB instead of 14.45 dB, its error after trim is -0.55 dB against the typical part at 85 C, its NF rose from 3.24 to 3.37 dB and its S11 from -17.0 to -15.8 dB (CI run of commit ae02b76). Both codes meet every row, and the choice between them is the procedure's own half-step quantisation.
 
 9.3 Supply coupling
 -------------------

@@ -18,29 +18,36 @@ komet-lna is the 2.44 GHz receive low-noise amplifier of a SKY130 wireless micro
 
 ## 1. Results
 
-The table below gives the worst figure over the five sign-off corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) from `signoff run signoff/komet_lna.toml`, as .ci/run makes it in a fresh clone. Every figure is simulated with the five leaves extracted from their drawn layouts (Magic, capacitance only) and the core's extracted inter-block wiring, beside the parts that are not drawn: the pad model, the lumped inductors, M1's gate resistance and the clamp's rail resistance, both computed from the layout.
+The table below gives the worst figure over the five sign-off corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) from `signoff run signoff/komet_lna.toml` in the CI run of commit ae02b76 (`bash .ci/run` in a fresh clone, SIGNOFF PASS). Every figure is simulated with the five leaves extracted from their drawn layouts (Magic, capacitance only) and the core's extracted inter-block wiring, beside the parts that are not drawn: the pad model, the lumped inductors, M1's gate resistance and the clamp's rail resistance, both computed from the layout. Rows marked model come from the Python model, built from block runs of the same extracted leaves.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Tone gain from power-up, code 5 (tran) | at least 11 dB | 15.02 dB | tt | extracted |
-| Tone gain from power-up, trimmed (rf) | at least 11 dB | 14.40 dB | ss_hot | extracted |
+| Tone gain from power-up, trimmed (rf) | at least 11 dB | 13.98 dB | ss_hot | extracted |
 | Power, typical (tran) | at most 22 mW | 18.33 mW | tt | extracted |
-| S21 at 2.44 GHz after trim (rf) | at least 11 dB | 14.45 dB | ss_hot | extracted |
-| Noise figure at 2.44 GHz (rf) | at most 4.5 dB | 3.24 dB | ss_hot | extracted |
-| S11, 2.40 to 2.48 GHz (rf) | at most -8 dB | -17.0 dB | ss_hot | extracted |
-| S11, stretch (rf) | at most -12 dB | -17.0 dB | ss_hot | extracted |
+| S21 at 2.44 GHz after trim (rf) | at least 11 dB | 14.03 dB | ss_hot | extracted |
+| Noise figure at 2.44 GHz (rf) | at most 4.5 dB | 3.37 dB | ss_hot | extracted |
+| S11, 2.40 to 2.48 GHz (rf) | at most -8 dB | -15.8 dB | ss_hot | extracted |
+| S11, stretch (rf) | at most -12 dB | -15.8 dB | ss_hot | extracted |
 | NF penalty of the junctions, stretch (rf) | at most 0.3 dB | 0.003 dB | ff_hot | extracted |
 | Least mu, 10 MHz to 20 GHz, codes 0 and 15 (stab) | at least 1 | 1.0002 | ff_cold | extracted |
-| Gain after trim less typical (trim) | within 1.0 dB | +0.34 dB | ff_hot | extracted |
-| Same, 30 mismatch samples at tt (trim) | within 1.0 dB | -0.14 to +0.16 dB | tt | extracted |
+| Gain after trim less typical (trim) | within 1.0 dB | -0.55 dB | ss_hot | extracted |
+| Same, 30 mismatch samples at tt (trim) | within 1.0 dB | -0.19 to +0.10 dB | tt | extracted |
 | Gain at code 5 less typical, before trim (trim) | printed | -0.79 to +0.45 dB | | extracted |
 | VDD peak, 0.5 A into unpowered VDD (esd) | at most 3.3 V | 2.96 V | ss_hot | extracted |
 | Clamp leakage at 1.98 V, 85 C (powerup) | at most 10 uA | 0.008 uA | ff | extracted |
 | Clamp peak current in a 10 us ramp (powerup) | printed | 0.001 mA | | extracted |
 | M1 gate-source, 2 kV HBM into RFIN, stretch (esd_rfin) | at most 4.15 V | 38.3 V (10.9 V at ss_cold) | ff_cold | estimate |
-| Model NF less transistor NF (model) | within 0.3 dB | not built | | |
+| Model NF less transistor NF (model) | within 0.3 dB | +0.008 dB | ss_hot | model, extracted |
+| Model S21 less transistor S21 (model, project row) | within 0.3 dB | -0.071 dB | ss_hot | model, extracted |
+| Model S11 less transistor S11 (model, project row) | within 1.0 dB | +0.40 dB | ff_hot | model, extracted |
+| Model S21 after trim (model, project row) | at least 11 dB | 13.96 dB | ss_hot | model |
+| Model NF after trim (model, project row) | at most 4.5 dB | 3.38 dB | ss_hot | model |
+| Model S11 after trim (model, project row) | at most -8 dB | -15.7 dB | ss_hot | model |
 
 The RFIN figure is an estimate, not a simulation of the junctions, because the kit's models give no junction voltage at an ampere (doc/design_notes.rst, Section 7). It misses the oxide limit and stays open in signoff/pending.
+
+The same run prints the datasheet's figures beyond the specification, at tt and code 5: S22 -6.9 dB, S12 -52.2 dB, input P1dB -17.6 dBm and IIP3 -6.5 dBm, and at every corner the supply current settles within 0.47 us of the end of a 10 us ramp (47 pF block) and within 1.40 us of a trim code step. The datasheet is doc/datasheet.rst, with its plots in doc/plots/ and the model's gain, S11 and NF against code at three temperatures in doc/records/.
 
 Each drawn block has its own configuration, with zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and one row on the block alone, simulated on its extraction at the five corners.
 
@@ -55,7 +62,9 @@ Each drawn block has its own configuration, with zero DRC errors in the kit's KL
 
 signoff/komet_lna_crossings.toml keeps the two crossing corners where the trim once refused the part (ss transistors with res_high_po and MIM low, at -40 and 85 C) with the after-trim rows and the specification's limits. The other crossings were run once with `make crossings`, and their results are in doc/design_notes.rst, Section 5.
 
-Two faults are planted by the sign-off in copies of the project: the clamp's gate strapped to VSS (tests/faults/clamp_gate_low.patch, caught by the esd row), and a via left out of the core's IBUF route (tests/faults/core_ibuf_via.patch, caught by LVS of the core). The model, its agreement row, the planted fault that moves a model figure and the datasheet are not built yet. They are listed, with the RFIN protection, in signoff/pending, which CI prints.
+Three faults are planted by the sign-off in copies of the project: the clamp's gate strapped to VSS (tests/faults/clamp_gate_low.patch, caught by the esd row), the pad model written as 1.61 pF (tests/faults/pad_capacitance_units.patch, which moves the model's S11 to -7.3 to -5.7 dB and is caught by the model's S11 row), and a via left out of the core's IBUF route (tests/faults/core_ibuf_via.patch, caught by LVS of the core). The generated files (the trim's typical gain and the core's wiring) are built again in CI and held equal to the committed ones. The RFIN protection is the one open item in signoff/pending, which CI prints.
+
+The macro holds no synthesised logic. The trim code comes in on four static pins and is decoded by one inverter pair a bit inside the DAC, so the project has no logic bench and no digital flow.
 
 ## 2. Use
 
@@ -69,13 +78,15 @@ The macro is cells/komet_lna.sp (subckt komet_lna).
 | TRIM0 to TRIM3 | trim code, TRIM3 the MSB, CMOS levels from VDD |
 | VDD, VSS | 1.62 to 1.98 V supply |
 
-The gate settles within 10 x 10 kohm x C of the coupling capacitor after power-up or a code change. The production trim is in komet_lna/trim.py. The tester reads S21 at 2.44 GHz, 25 C and 1.80 V at codes 1 and 12, and the procedure returns the code:
+After power-up or a code change the gate settles with the time constant of its 12.9 kohm bias resistor and the coupling capacitor, and the supply current settles within 1.40 us of a code step with 22 pF (doc/datasheet.rst, Section 7). The production trim is in komet_lna/trim.py. The tester reads S21 at 2.44 GHz, 25 C and 1.80 V at codes 1 and 12, and the procedure returns the code:
 
 ```
 python3 -m komet_lna.trim 1=13.27 12=16.33
 ```
 
 It refuses, with exit code 2, a missing or garbled reading, a step between the two codes outside 0.5 to 2 times the typical one, and a part whose predicted gain at code 0 or 15 misses the target by more than 0.50 dB.
+
+The Python model (komet_lna/model.py, with its block runs in komet_lna/blocks.py) gives S21, S11 and NF from 2.40 to 2.48 GHz against code at any corner from runs of the drawn blocks. `make records` tabulates it at three temperatures on every corner's process and supply.
 
 The drawn core is build/gds/lna_core.gds (cell lna_core, 198 x 176 um), built by `make layout`. Its pins RFIN, GATE, SOURCE and DRAIN are labelled on the leaves' own pins inside the core, where the pad, Lg with Rg, Ls and Ld connect from above. RFOUT, IREF, TRIM0 to TRIM3, VDD and VSS are labelled likewise, VDD and VSS on the clamp's rails where the supply enters.
 
