@@ -304,7 +304,30 @@ The estimates below come from the esd_rfin bench on the extracted leaves, in the
 
 The pfet junction's lower bound is 5.07 V and the nfet's 2.01 V at every corner, so the negative pulse to VDD puts 2.0 V on M1. At ff_cold the clamp path runs away once VDD passes about 6 V, 0.96 A into the ramp, where the 1.8 V device models are far outside their range, so that figure says only that the clamp is far too small for 1.33 A.
 
-The positive pulse to VSS misses the 4.15 V limit by 7.7 V at tt. The pfet's 174 p+ contacts alone drop 4.5 V at 1.33 A, and the clamp, sized for 0.5 A into VDD, reaches 6.8 V at 1.33 A. To hold 4.15 V, the pfet junction needs at least 600 p+ cuts (3.4 times its drawn width), which leaves 2.25 V for the clamp path at 1.33 A, about five times the drawn clamp. The wider pfet junction alone adds about 120 fF to the pad, far over the 150 fF junction budget that the input match is built on (139.5 fF at tt now). The protection therefore cannot be sized for 2 kV HBM at M1's oxide within the match, and the item stays open (signoff/pending, rfin_esd). A second protection stage at GATE (series resistor and small junctions) would put its resistor's noise in front of M1 and is not designed.
+The positive pulse to VSS misses the 4.15 V limit by 7.7 V at tt. The pfet's 174 p+ contacts alone drop 4.5 V at 1.33 A, and the clamp, sized for 0.5 A into VDD, reaches 6.8 V at 1.33 A.
+
+7.1 Attempts
+------------
+
+Three changes of the protection were simulated in scratch copies of the project, each with the changed leaf as its schematic and the other leaves extracted. They are listed below with the RFIN estimate of the esd_rfin bench and what they cost.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - RFIN estimate, five corners (V)
+     - Cost
+   * - 1. Clamp five times wider (320 fingers, its driver five times wider, rails a fifth)
+     - 6.70 to 7.05
+     - The clamp path falls to 1.63 to 1.98 V, but the pfet's 174 p+ cuts still drop 4.47 V. The clamp grows to about five times its drawn area (97 x 25 um now).
+   * - 2. Attempt 1 with the pfet junction three times wider (522 cuts)
+     - 3.72 to 4.07, a lower bound
+     - The junctions reach 161 fF at ff_cold on the schematic (94 fF before), over the 150 fF junction budget. Against a scratch copy with the drawn junctions' schematic, S21 moves by 0.03 dB at most and NF by 0.011 dB at most at tt, ss_hot and ff_cold, and S11 improves by 0.7 to 2.8 dB (model bench, transistor figures). The core grows by the clamp's area.
+   * - 3. Second stage at GATE: a series resistor after Rg and small junctions at GATE
+     - not simulated
+     - The model at tt puts NF at 3.37 dB with 10 ohm and 4.53 dB with 25 ohm (2.47 dB without), and S21 1.0 and 2.2 dB lower. With 10 ohm the second stage would carry about 0.8 A from the pad, as much as the first.
+
+Attempt 2 brings the estimate under 4.15 V, by 0.08 V at ss_hot, but the estimate is a lower bound of the junction drop, because the well spreading and the metal are left out, and the kit has no model that gives the true drop at 1.33 A. A lower bound under the limit does not show that the limit is met, so no design here can be signed off against it, and the item stays open (signoff/pending, rfin_esd) with the drawn protection and its best figure of 10.9 V at ss_cold. Attempt 2 is the change to make once a junction model or a measurement at ESD currents is at hand. It needs the architecture's junction budget raised and the core enlarged, and the match held in attempt 2's scratch runs.
 
 8. Layout
 =========

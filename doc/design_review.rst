@@ -99,7 +99,7 @@ A second reading of the plan gave four more cases. Each was run as the shortest 
    * - S4
      - The RF input protection can shrink to nothing and still pass every row, because no bench pulses RFIN.
      - open, listed
-     - The esd_rfin bench simulates the clamp path at the 1.33 A of a 2 kV HBM pulse and adds a lower bound of the junction drop from the drawn junctions. M1's gate-source is estimated at 10.9 to 38.3 V over the corners against a 4.15 V oxide limit, and sizing the junctions for it breaks the 150 fF match budget (design notes, Section 7).
+     - The esd_rfin bench simulates the clamp path at the 1.33 A of a 2 kV HBM pulse and adds a lower bound of the junction drop from the drawn junctions. M1's gate-source is estimated at 10.9 to 38.3 V over the corners against a 4.15 V oxide limit. Of three recorded attempts, a five times wider clamp with a three times wider pfet junction brings the lower bound to 4.07 V, which cannot show the limit met without a junction model at ESD currents (design notes, Sections 7 and 7.1).
      - esd_rfin bench; signoff/pending row rfin_esd
 
 3. Review of the first circuit
