@@ -23,7 +23,7 @@ komet-lna is the 2.44 GHz receive low-noise amplifier of a SKY130 wireless micro
 
 The five blocks in brackets are drawn as one core of 198.3 x 175.5 um. The pad, the three inductors (Q of 10 at 2.44 GHz) and the package sit outside it. The macro holds no synthesised logic: the trim code comes in on four static pins and the DAC decodes it with one inverter pair a bit, so the macro has no logic bench or flow.
 
-The main figures at the typical corner (tt, 1.80 V, 25 C, trim code 5) are given below, from the transistors with the drawn core extracted.
+The main figures at the typical corner (tt, 1.80 V, 25 C, trim code 5) are given below, from the transistors with the drawn core extracted, in the CI run of Section 11.
 
 .. list-table::
    :header-rows: 1
@@ -277,7 +277,7 @@ The shape and G* (15.02 dB) are generated from the Python model of Section 10 at
 7. Wake-up
 ==========
 
-The gate bias of the input device is set through Rb (12.9 kohm) and settles with the RFIN coupling capacitor, and the core current follows it. The wakeup bench gives the time for the supply current to come within 1% of its final value and stay there, after the end of a 10 us VDD ramp with 22 pF and 47 pF blocks at code 5, and after a trim code step from 5 to 12 with the 22 pF block. The figures below are from the transistors with the drawn core extracted.
+The gate bias of the input device is set through Rb (12.9 kohm) and settles with the RFIN coupling capacitor, and the core current follows it. The wakeup bench gives the time for the supply current to come within 1% of its final value and stay there, after the end of a 10 us VDD ramp with 22 pF and 47 pF blocks at code 5, and after a trim code step from 5 to 12 with the 22 pF block. The figures below are from the transistors with the drawn core extracted, in the CI run of Section 11.
 
 .. list-table::
    :header-rows: 1
@@ -312,7 +312,7 @@ During a 10 us ramp the gate follows the bias through Rb, so with 22 pF the part
 8. Figures beyond the specification
 ===================================
 
-The figures below are printed rows of the sign-off at tt and code 5, from the transistors with the drawn core extracted. They have no limit.
+The figures below are printed rows of the sign-off at tt and code 5, from the transistors with the drawn core extracted, in the CI run of Section 11. They have no limit.
 
 .. list-table::
    :header-rows: 1
