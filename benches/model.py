@@ -26,10 +26,7 @@ def main():
     # whole macro on transistors, and with its junctions as a lossless capacitor
     s21_db, s11_db = bench.sparameters(env["header"], env["netlist"], code, folder)
     nf_db, bias = bench.noise_figure(env["header"], env["netlist"], code, folder, "noise")
-    capacitance, leakage = bench.junctions_at_bias(env["header"], env["netlist"], bias, folder)
-    lossless = bench.lossless_macro(capacitance, leakage, folder)
-    nf_lossless_db, _ = bench.noise_figure(env["header"], env["netlist"], code, folder,
-                                           "noise_lossless", macro=lossless)
+    nf_lossless_db = bench.lossless_noise_figure(env["header"], env["netlist"], code, folder, bias)["nf_db"]
 
     print(f"trim_code = {code}")
     print(f"core_ma = {runs[code].core_ma:.4f}")

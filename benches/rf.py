@@ -43,12 +43,7 @@ def main():
 
     s21_db, s11_db = bench.sparameters(env["header"], env["netlist"], code, folder)
     nf_db, noise_bias = bench.noise_figure(env["header"], env["netlist"], code, folder, "noise")
-    capacitance, leakage = bench.junctions_at_bias(env["header"], env["netlist"], noise_bias, folder)
-    nf_lossless_db, lossless_bias = bench.noise_figure(env["header"], env["netlist"], code, folder,
-                                                       "noise_lossless", macro=bench.lossless_macro(capacitance, leakage, folder))
-    bias_shift_mv = 1e3 * (lossless_bias - noise_bias)
-    if abs(bias_shift_mv) > 1.0:
-        raise bench.BenchError(f"the lossless replacement moves the gate bias by {bias_shift_mv:.2f} mV")
+    lossless = bench.lossless_noise_figure(env["header"], env["netlist"], code, folder, noise_bias)
     tran_gain_db = tone_gain(env, code, folder)
 
     print(f"tester_gain_code1_db = {readings[1]:.4f}")
@@ -57,12 +52,12 @@ def main():
     print(f"s21_db = {s21_db:.4f}")
     print(f"s11_db = {s11_db:.4f}")
     print(f"nf_db = {nf_db:.4f}")
-    print(f"junction_ff = {capacitance * 1e15:.2f}")
-    print(f"junction_leak_na = {leakage * 1e9:.4f}")
+    print(f"junction_ff = {lossless['capacitance'] * 1e15:.2f}")
+    print(f"junction_leak_na = {lossless['leakage'] * 1e9:.4f}")
     print(f"rfin_bias_v = {noise_bias:.5f}")
-    print(f"rfin_bias_lossless_v = {lossless_bias:.5f}")
-    print(f"lossless_bias_shift_mv = {bias_shift_mv:.4f}")
-    print(f"nf_penalty_db = {nf_db - nf_lossless_db:.4f}")
+    print(f"rfin_bias_lossless_v = {lossless['bias']:.5f}")
+    print(f"lossless_bias_shift_mv = {lossless['shift_mv']:.4f}")
+    print(f"nf_penalty_db = {nf_db - lossless['nf_db']:.4f}")
     print(f"tran_gain_db = {tran_gain_db:.4f}")
     return 0
 

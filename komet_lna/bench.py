@@ -327,3 +327,19 @@ def lossless_macro(capacitance, leakage, folder):
     path = Path(folder) / "komet_lna_lossless.sp"
     path.write_text(text)
     return path
+
+
+def lossless_noise_figure(header, netlist, code, folder, bias):
+    """NF with the junctions replaced by a lossless capacitor and their leakage, at the part's bias.
+
+    The replacement must hold the gate bias within 1 mV of the junctions' own,
+    or the two noise figures would compare two operating points.
+    """
+    capacitance, leakage = junctions_at_bias(header, netlist, bias, folder)
+    nf_db, lossless_bias = noise_figure(header, netlist, code, folder, "noise_lossless",
+                                        macro=lossless_macro(capacitance, leakage, folder))
+    shift_mv = 1e3 * (lossless_bias - bias)
+    if abs(shift_mv) > 1.0:
+        raise BenchError(f"the lossless replacement moves the gate bias by {shift_mv:.2f} mV")
+    return {"nf_db": nf_db, "capacitance": capacitance, "leakage": leakage,
+            "bias": lossless_bias, "shift_mv": shift_mv}

@@ -294,7 +294,7 @@ def noise_deck(header, netlist, lumped, rails, codes, vdd):
                 noise(output, f"vsrc_{port}", f"noise_{block}_code{code}_source{index}")
         noise("v(pad)", "vsrc_pad", f"noise_junctions_code{code}")
     control.append(".endc")
-    resistance, inductance, capacitance = SOURCE_PULL[0]
+    _, inductance, capacitance = SOURCE_PULL[0]
     ports = NOISE_PORTS.format(inductance=inductance, capacitance=capacitance)
     body = fixture(lumped, rails, codes[0]) + ports + "\n".join(control) + "\n"
     return bench.deck("model: block noise", header, netlist, body)

@@ -31,7 +31,6 @@ GDS    = bench.ROOT / "build" / "gds"
 RECORDS = bench.ROOT / "doc" / "records" / "model_against_code.csv"
 
 CODES   = list(range(16))
-BAND_HZ = (2.40e9, 2.48e9)
 
 # specification limits
 S21_MIN_DB     = 11.0
@@ -274,7 +273,7 @@ def render_core():
 # ------------------------------------------------------------------------------
 
 def band(axes):
-    axes.axvspan(BAND_HZ[0] / 1e9, BAND_HZ[1] / 1e9, color="0.85", zorder=0)
+    axes.axvspan(bench.BAND_HZ[0] / 1e9, bench.BAND_HZ[1] / 1e9, color="0.85", zorder=0)
 
 
 def save(figure, name):
@@ -291,7 +290,7 @@ def plot_sparameters(frequency, sparameters, noise_frequency, nf_db):
     upper.plot(gigahertz, sparameters["s21"], label="S21", color="C0")
     upper.plot(gigahertz, sparameters["s11"], label="S11", color="C3")
     upper.plot(gigahertz, sparameters["s22"], label="S22", color="C2")
-    edges = [edge / 1e9 for edge in BAND_HZ]
+    edges = [edge / 1e9 for edge in bench.BAND_HZ]
     upper.plot(edges, [S21_MIN_DB] * 2, "^-", color="C0", lw=3, markersize=6,
                label="S21 min 11 dB in band")
     upper.plot(edges, [S11_MAX_DB] * 2, "v-", color="C3", lw=3, markersize=6,
@@ -433,7 +432,7 @@ def main():
     for name in ("s21", "s11", "s22"):
         print(f"  {name}_db = {at_tone(frequency, sparameters[name], name):.2f}")
     print(f"  nf_db = {at_tone(noise_frequency, nf_db, 'NF'):.2f}")
-    in_band = (frequency >= BAND_HZ[0]) & (frequency <= BAND_HZ[1])
+    in_band = (frequency >= bench.BAND_HZ[0]) & (frequency <= bench.BAND_HZ[1])
     print(f"  s11_worst_in_band_db = {sparameters['s11'][in_band].max():.2f}")
     print(f"  s21_least_in_band_db = {sparameters['s21'][in_band].min():.2f}")
 
