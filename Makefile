@@ -7,7 +7,7 @@ CONFIG  ?= signoff/komet_lna.toml
 BENCH   ?= tran
 CORNER  ?= tt
 
-.PHONY: all setup test signoff sim crossings typical wiring rebuilt records noise plots layout clean
+.PHONY: all setup test signoff sim crossings typical wiring rebuilt records noise plots layout merged compare clean
 
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES  := lna_amp lna_buffer lna_trim_dac lna_esd_diodes lna_esd_clamp lna_decap
@@ -27,14 +27,14 @@ test:
 # ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
-signoff: layout rebuilt
+signoff: layout merged rebuilt
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
 	done
 
 # one bench at one corner, e.g. make sim BENCH=rf CORNER=ss_hot
-sim:
+sim: merged
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Shortest bench of each block at the crossing corners, once, outside CI. The
@@ -42,7 +42,7 @@ sim:
 CROSSINGS ?= ss_cold_1v98 ff_hot_1v62 ss_rlow_cold ss_rlow_hot ff_rhigh_cold ff_rhigh_hot
 CROSSING_BENCHES ?= rf trim stab esd powerup dac
 
-crossings: layout
+crossings: layout merged
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
@@ -71,6 +71,46 @@ build/gds/%.gds: layout/%.tcl
 # The core reads the drawn leaves' GDS.
 build/gds/lna_core.gds: $(addprefix build/gds/,$(addsuffix .gds,$(LEAVES)))
 
+# Each leaf's extraction with its parallel fingers merged, which the macro's
+# configurations simulate (benches/macro.toml). The leaves' own configurations
+# keep Magic's netlist.
+merged: build/merged/done
+
+build/merged/done: $(addprefix build/gds/,$(addsuffix .gds,$(LEAVES))) $(addprefix cells/,$(addsuffix .sp,$(LEAVES))) komet_lna/merge.py
+	$(PYTHON) -m komet_lna.merge build/merged
+	touch $@
+
+# The macro's benches on the merged and on Magic's finger-by-finger netlists,
+# side by side, outside CI (make -j4 compare). The figures and their
+# differences are recorded in the design notes.
+COMPARE_BENCHES ?= tran rf stab esd package
+COMPARE_CORNERS ?= tt ss_hot
+
+compare: $(foreach netlist,merged full,$(foreach bench,$(COMPARE_BENCHES),build/compare/$(netlist).$(bench).done))
+	$(PYTHON) tools/compare.py build/compare $(COMPARE_BENCHES) --corners $(COMPARE_CORNERS)
+
+build/compare/merged.%.done: merged
+	@mkdir -p build/compare
+	@for corner in $(COMPARE_CORNERS); do \
+	  signoff sim signoff/komet_lna.toml $* --corner $$corner >build/compare/merged.$*.$$corner.out 2>&1 \
+	    || { echo "compare: $* failed at $$corner on the merged netlists"; exit 1; }; \
+	  folder=build/signoff/komet_lna.sim.$*/spec/$*/$$corner; \
+	  cat $$folder/run.log >build/compare/merged.$*.$$corner.log; \
+	  if [ -f $$folder/post.log ]; then cat $$folder/post.log >>build/compare/merged.$*.$$corner.log; fi; \
+	done
+	@touch $@
+
+build/compare/full.%.done: layout
+	@mkdir -p build/compare
+	@for corner in $(COMPARE_CORNERS); do \
+	  signoff sim benches/compare.toml $* --corner $$corner >build/compare/full.$*.$$corner.out 2>&1 \
+	    || { echo "compare: $* failed at $$corner on the full netlists"; exit 1; }; \
+	  folder=build/signoff/komet_lna_full.sim.$*/spec/$*/$$corner; \
+	  cat $$folder/run.log >build/compare/full.$*.$$corner.log; \
+	  if [ -f $$folder/post.log ]; then cat $$folder/post.log >>build/compare/full.$*.$$corner.log; fi; \
+	done
+	@touch $@
+
 # ------------------------------------------------------------------------------
 # Generated data
 # ------------------------------------------------------------------------------
@@ -91,7 +131,7 @@ noise:
 # corners' process and supply, recorded in doc/records/. signoff reports FAIL
 # for a run whose one row has no limit, so its verdict is not used here, and
 # tools/records.py fails unless every corner printed every code.
-records: layout
+records: layout merged
 	mkdir -p build/records
 	-signoff run benches/records.toml --only spec >build/records/signoff.log 2>&1
 	$(PYTHON) tools/records.py

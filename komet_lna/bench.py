@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from komet_lna.measure import noise_figure_db, read_figures, read_wrdata, worst_in_band
+from komet_lna.merge import merged_cell
 from komet_lna.trim import TESTER_CODES, trim_code
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -153,13 +154,14 @@ def schematic_netlist(folder):
 
 
 def extracted_netlist(folder):
-    """The five drawn leaves as Magic extracts them for sign-off, in one file.
+    """The drawn leaves as the macro's sign-off simulates them, in one file.
 
     Each leaf is extracted by `signoff extract` with its own configuration,
-    from the GDS that `make layout` built.
+    from the GDS that `make layout` built, and its parallel fingers are merged
+    as in `make merged`.
     """
     path = Path(folder) / "cells.spice"
-    path.write_text("".join(extract_cell(cell) for cell in CELLS))
+    path.write_text("".join(merged_cell(cell, extract_cell(cell))[0] for cell in CELLS))
     return path
 
 
