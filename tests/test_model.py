@@ -307,3 +307,15 @@ def test_figures_match_the_hand_cascade():
     assert figures["s11_db"] == pytest.approx(max(s11_db), abs=1e-9)
     assert figures["nf_db"] == pytest.approx(nf_db, abs=1e-9)
     assert figures["nf_penalty_db"] == pytest.approx(nf_db - nf_lossless_db, abs=1e-9)
+
+
+@pytest.mark.parametrize("worst", [0, 4, 8])
+def test_figures_take_the_worst_s11_anywhere_in_the_band(worst):
+    # 0.05 S more of junction susceptance spoils the match at one frequency alone
+    runs = hot_runs()
+    junction_y = runs.junction_y.copy()
+    junction_y[worst] += 0.05j
+    runs = model.BlockRuns(**{**runs.__dict__, "junction_y": junction_y})
+    s11_db = [20 * math.log10(abs(hand_figures(runs, index)[0][0, 0])) for index in range(9)]
+    assert np.argmax(s11_db) == worst
+    assert model.figures(runs, LUMPED)["s11_db"] == pytest.approx(s11_db[worst], abs=1e-9)

@@ -258,8 +258,9 @@ def test_residual_limit_between_codes(order, code, side):
     readings = readings_for(code, offset_db=side * 0.51, scale=1.99)
     neighbour = code - side
     with pytest.raises(TrimError, match=f"between codes {min(code, neighbour)} and "
-                                        f"{max(code, neighbour)}, nearest code {code} "):
+                                        f"{max(code, neighbour)}, nearest code {code} ") as refusal:
         trim_code({tester: readings[tester] for tester in order})
+    assert refusal.value.nearest == code
 
 
 def test_slow_part_with_low_resistors_trims_to_code_15():
