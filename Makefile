@@ -95,8 +95,9 @@ build/compare/merged.%.done: merged
 	  signoff sim signoff/komet_lna.toml $* --corner $$corner >build/compare/merged.$*.$$corner.out 2>&1 \
 	    || { echo "compare: $* failed at $$corner on the merged netlists"; exit 1; }; \
 	  folder=build/signoff/komet_lna.sim.$*/spec/$*/$$corner; \
-	  cat $$folder/run.log >build/compare/merged.$*.$$corner.log; \
-	  if [ -f $$folder/post.log ]; then cat $$folder/post.log >>build/compare/merged.$*.$$corner.log; fi; \
+	  logs=$$(ls $$folder/run.log $$folder/post.log $$folder/command.log 2>/dev/null); \
+	  [ -n "$$logs" ] || { echo "compare: $* at $$corner left no log"; exit 1; }; \
+	  cat $$logs >build/compare/merged.$*.$$corner.log; \
 	done
 	@touch $@
 
@@ -106,8 +107,9 @@ build/compare/full.%.done: layout
 	  signoff sim benches/compare.toml $* --corner $$corner >build/compare/full.$*.$$corner.out 2>&1 \
 	    || { echo "compare: $* failed at $$corner on the full netlists"; exit 1; }; \
 	  folder=build/signoff/komet_lna_full.sim.$*/spec/$*/$$corner; \
-	  cat $$folder/run.log >build/compare/full.$*.$$corner.log; \
-	  if [ -f $$folder/post.log ]; then cat $$folder/post.log >>build/compare/full.$*.$$corner.log; fi; \
+	  logs=$$(ls $$folder/run.log $$folder/post.log $$folder/command.log 2>/dev/null); \
+	  [ -n "$$logs" ] || { echo "compare: $* at $$corner left no log"; exit 1; }; \
+	  cat $$logs >build/compare/full.$*.$$corner.log; \
 	done
 	@touch $@
 
