@@ -46,9 +46,11 @@ rw_clamp_vss  CLAMPVSS  VSS       0.389
 
 * Decoupling's series resistance at the high resistance values: 0.471 ohm in
 * the drawn block (channel at ss 85 C, gate poly, contacts, straps and rails
-* fed from one end) and 0.16 ohm of the core's metal5 VSS sheet, its via4
-* and the metal3 VDD bridge, because the MOS cards are quasi-static and the
-* extraction holds no resistance (design notes, Section 10).
-rw_decap      VDD       DECAPVDD  0.63
+* fed from one end) and 0.11 ohm in the core: the metal5 VSS sheet 0.068, its
+* 105 via4 onto the block's VSS rail 0.008, the landing's 220 via4 and 504
+* via3 onto the clamp 0.020 and the metal3 VDD bridge 0.014. The MOS cards
+* are quasi-static and the extraction holds no resistance (design notes,
+* Section 10).
+rw_decap      VDD       DECAPVDD  0.58
 
 .ends komet_lna

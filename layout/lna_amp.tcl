@@ -589,6 +589,12 @@ rect via1   [expr {$crep_x - 3.9}] [expr {$vss_y1+0.1}] [expr {$crep_x + 1.9}] [
 rect via2   [expr {$crep_x - 3.9}] [expr {$vss_y1+0.1}] [expr {$crep_x + 1.9}] [expr {$vss_y2-0.1}]
 rect metal2 [expr {$crep_x - 4.0}] $vss_y1 [expr {$crep_x + 2.0}] $vss_y2
 
+# Cb, RS and the diode stand on a substrate island of their own (isosub,
+# 81/53) that reaches VSS only through the strap above. Their rings would
+# otherwise join the bar through the substrate, and LVS could not see the
+# strap missing.
+rect isosub [expr {$ring_x2 + 0.5}] [expr {$rs_y - 1.55}] [expr {$rcas_x + 1.4}] [expr {$ccas_y + $ccas_half}]
+
 # resistor rings
 rect metal1 [expr {$rb_x+0.6}] [expr {$rb_y-0.3}] [expr {$ring_x1+0.3}] [expr {$rb_y+0.3}]
 set rf_floor [expr {$rf_lo-1.76}]
@@ -616,5 +622,11 @@ pin VDD    metal3 $vdd_x1 [expr {$cd_y-1.0}] $vdd_x2 [expr {$cd_y+1.0}]
 pin VSS    metal1 $vss_x1 $vss_y1 [expr {$vss_x1+2.0}] $vss_y2
 
 select top cell
+# The generators give each device cell a FIXED_BBOX property, which Magic
+# writes as a boundary shape (235/4). The DRC of the flattened core reads
+# each one as a new boundary of its one flat cell, so none is written.
+foreach cell [cellname list children lna_amp] {
+    cellname property $cell FIXED_BBOX {}
+}
 gds write lna_amp.gds
 quit -noprompt

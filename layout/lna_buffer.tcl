@@ -250,5 +250,11 @@ pin VDD   4 metal3 0.4 [expr {$y_row + 4.0}] [expr {$x_sink - 1.0}] [expr {$y_ro
 pin VSS   5 metal3 [expr {$x_sink - 0.4}] [expr {$y_row + 4.0}] [expr {$x_diode + 2.2}] [expr {$y_row + 6.0}]
 
 save lna_buffer
+# The generators give each device cell a FIXED_BBOX property, which Magic
+# writes as a boundary shape (235/4). The DRC of the flattened core reads
+# each one as a new boundary of its one flat cell, so none is written.
+foreach cell [cellname list children lna_buffer] {
+    cellname property $cell FIXED_BBOX {}
+}
 gds write lna_buffer.gds
 quit -noprompt

@@ -24,6 +24,11 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+proc unpaint {layer x1 y1 x2 y2} {
+    box [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    erase $layer
+}
+
 # A via area with its two metals, the metals 0.1 um larger all round
 proc via_area {cut lower upper x1 y1 x2 y2} {
     rect $lower [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
@@ -94,6 +99,23 @@ proc leaf_outline {name} {
     return [to_core $name {*}$local]
 }
 
+# bounding box of one layer of a leaf
+proc leaf_layer {name layer} {
+    global placed
+    set cell [lindex $placed($name) 0]
+    load $cell
+    select top cell
+    select area $layer
+    set local [select bbox]
+    select clear
+    box 0 0 0 0
+    load lna_core
+    if {$local eq {0 0 0 0}} {
+        error "$cell has no $layer"
+    }
+    return [to_core $name {*}$local]
+}
+
 # The port shape is painted in the core itself, over the leaf's metal, so
 # that the label lies on a drawn shape of the top cell.
 proc core_pin {name layer x1 y1 x2 y2} {
@@ -119,6 +141,25 @@ place_leaf xesd   lna_esd_diodes 0   157.30   7.225
 # The decoupling stands right of the clamp and the buffer with its VDD rail
 # facing the clamp's VDD sheet.
 place_leaf xdecap lna_decap      270 253.12   0.00
+
+# ------------------------------------------------------------------------------
+# Substrate islands
+# ------------------------------------------------------------------------------
+# Every leaf but the clamp stands on an isosub island (81/53) of its own, so
+# that its VSS reaches the clamp's through the core's metal alone. Magic's
+# extraction would otherwise join the leaves' VSS through their substrate
+# taps, and LVS could not see a missing cut or strap. The amplifier's island
+# stops 1 um short of the buffer's, which overlaps its outline, and of the
+# island that the amplifier draws under Cb.
+lassign [leaf_outline xamp]      amp_x1 amp_y1 amp_x2 amp_y2
+lassign [leaf_outline xbuf]      buf_x1 buf_y1 buf_x2 buf_y2
+lassign [leaf_layer xamp isosub] cb_x1 cb_y1 cb_x2 cb_y2
+rect    isosub $amp_x1 $amp_y1 $amp_x2 $amp_y2
+unpaint isosub [expr {$buf_x1 - 1.0}] [expr {$buf_y1 - 1.0}] $buf_x2 $buf_y2
+unpaint isosub [expr {$cb_x1 - 1.0}] [expr {$cb_y1 - 1.0}] [expr {$cb_x2 + 1.0}] [expr {$cb_y2 + 1.0}]
+foreach name {xbuf xdac xesd xdecap} {
+    rect isosub {*}[leaf_outline $name]
+}
 
 # ------------------------------------------------------------------------------
 # DRAIN to IN
@@ -168,7 +209,6 @@ rect via3 [expr {$cvdd_x1 + 0.1}] [expr {$clamp_y2 - 5.9}] [expr {$cvdd_x2 - 0.1
 lassign [leaf_pin xbuf VSS]       bvss_x1 bvss_y1 bvss_x2 bvss_y2
 lassign [leaf_pin xclamp VSS]     cvss_x1 cvss_y1 cvss_x2 cvss_y2
 lassign [leaf_pin xamp VSS]       avss_x1 avss_y1 avss_x2 avss_y2
-lassign [leaf_outline xamp]       amp_x1 amp_y1 amp_x2 amp_y2
 lassign [leaf_outline xdac]       dac_x1 dac_y1 dac_x2 dac_y2
 
 foreach layer {metal2 metal3} {
@@ -205,12 +245,13 @@ rect metal3 [expr {$cvdd_x2 - 12.1}] $evdd_y1 $cvdd_x2 $sheet_y
 # Decoupling to the supply entries
 # ------------------------------------------------------------------------------
 # VDD joins the clamp's VDD sheet over its whole length on metal3, under the
-# IBUF route. VSS comes back from the far rail on a metal5 sheet over the
-# decoupling and the clamp, and drops to the clamp's VSS sheet where the
-# clamp has no metal4, between the junctions and the IBUF route.
+# IBUF route. VSS comes back from the far rail on a metal5 sheet that covers
+# the decoupling and runs over the clamp, with via4 along the whole rail, and
+# drops to the clamp's VSS sheet where the clamp has no metal4, between the
+# junctions and the IBUF route.
 lassign [leaf_pin xdecap VDD] pvdd_x1 pvdd_y1 pvdd_x2 pvdd_y2
 lassign [leaf_pin xdecap VSS] pvss_x1 pvss_y1 pvss_x2 pvss_y2
-lassign [leaf_outline xbuf]   buf_x1 buf_y1 buf_x2 buf_y2
+lassign [leaf_outline xdecap] decap_x1 decap_y1 decap_x2 decap_y2
 rect metal3 [expr {$cvdd_x2 - 0.5}] $clamp_y1 [expr {$pvdd_x1 + 0.5}] [expr {$buf_y1 - 0.6}]
 
 set sheet_y1 [expr {$clamp_y1 + 0.8}]
@@ -218,8 +259,9 @@ set sheet_y2 50.0
 rect metal4 [expr {$cvss_x1 + 0.1}] $sheet_y1 [expr {$cvdd_x1 - 3.0}] $sheet_y2
 rect via3   [expr {$cvss_x1 + 0.2}] [expr {$sheet_y1 + 0.1}] [expr {$cvss_x2 - 0.2}] [expr {$sheet_y2 - 0.1}]
 rect via4   [expr {$cvss_x1 + 0.5}] [expr {$sheet_y1 + 0.5}] [expr {$cvdd_x1 - 3.5}] [expr {$sheet_y2 - 0.5}]
-rect via4   [expr {$pvss_x1 + 0.5}] [expr {$sheet_y1 + 0.5}] [expr {$pvss_x2 - 0.5}] [expr {$sheet_y2 - 0.5}]
+rect via4   [expr {$pvss_x1 + 0.5}] [expr {$decap_y1 + 0.5}] [expr {$pvss_x2 - 0.5}] [expr {$decap_y2 - 0.5}]
 rect metal5 [expr {$cvss_x1 + 0.1}] $sheet_y1 $pvss_x2 $sheet_y2
+rect metal5 $decap_x1 $decap_y1 $pvss_x2 $decap_y2
 
 # ------------------------------------------------------------------------------
 # Bias currents

@@ -197,5 +197,11 @@ label VSS c metal3
 port make
 
 save lna_decap
+# The generators give each device cell a FIXED_BBOX property, which Magic
+# writes as a boundary shape (235/4). The DRC of the flattened core reads
+# each one as a new boundary of its one flat cell, so none is written.
+foreach cell [cellname list children lna_decap] {
+    cellname property $cell FIXED_BBOX {}
+}
 gds write lna_decap.gds
 quit -noprompt

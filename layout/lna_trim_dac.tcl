@@ -313,5 +313,11 @@ pin VDD   9 metal3 [expr {$spine_x(VDD) - 0.6}] $bottom [expr {$spine_x(VDD) + 0
 pin VSS  10 metal1 [expr {$xn + 0.6}] [expr {$column_low - 1.2}] [expr {$xn + 1.0}] [expr {$column_low - 0.8}]
 
 save lna_trim_dac
+# The generators give each device cell a FIXED_BBOX property, which Magic
+# writes as a boundary shape (235/4). The DRC of the flattened core reads
+# each one as a new boundary of its one flat cell, so none is written.
+foreach cell [cellname list children lna_trim_dac] {
+    cellname property $cell FIXED_BBOX {}
+}
 gds write lna_trim_dac.gds
 quit -noprompt

@@ -35,7 +35,7 @@ def test_lumped_values_of_the_macro():
     assert (lumped.lg_h, lumped.ls_h, lumped.ld_h) == pytest.approx((4.5e-9, 0.4e-9, 4.0e-9), rel=1e-9, abs=0)
     assert lumped.rg_ohm == pytest.approx(0.57)
     assert (lumped.q, lumped.q_hz) == pytest.approx((10, 2.44e9))
-    assert rails == pytest.approx((0.395, 0.389, 0.63))
+    assert rails == pytest.approx((0.395, 0.389, 0.58))
 
 
 def copy_of_macro(tmp_path, old, new):
