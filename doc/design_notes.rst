@@ -418,7 +418,7 @@ Each failure met while the leaves and the core were drawn is listed with its cau
      - buses split half and half beside the gate straps; SOURCE outside and CASN in the middle (26 fF).
    * - lna_amp
      - Cb and the foot of RS reached VSS only through the substrate
-     - a metal1 strap stopped 4 um short of the VSS bar, and LVS merged the substrate; the strap now reaches the bar.
+     - a metal1 strap stopped 4 um short of the VSS bar, and LVS merged the substrate; the strap now reaches the bar. Cb, RS and their diode now stand on an isosub island (81/53) of their own, so LVS sees the strap missing (planted fault amp_cb_strap, caught by LVS in signoff/lna_amp.toml).
    * - lna_esd_diodes
      - 152.6 to 170.3 fF on the pad, over the 150 fF budget
      - metal1 on the rail stripes beside the PAD stripes; the rail stripes carry local interconnect only (148.3 fF at ss_hot).
@@ -616,9 +616,37 @@ The kit's nfet cards set igcmod and igbmod to 0, so no run shows the gate tunnel
 10.2 Placement in the core
 --------------------------
 
-The decoupling stands right of the clamp and the buffer, turned so that its VDD rail faces the clamp's VDD sheet, and the core grows from 198.3 x 175.5 um to 253.1 x 175.5 um. A metal3 bridge 97 um long and 24 um wide joins the clamp's VDD sheet to the decoupling's VDD rail. VSS comes back from the far rail on a metal5 sheet, 34 um wide, over the decoupling and the clamp, with 20 via4 cuts onto the decoupling's VSS rail (which carries metal4 for it) and a metal4 landing with via4 and 504 via3 cuts onto the clamp's VSS sheet, where the clamp has no metal4. At the high values the metal5 sheet is about 0.10 ohm, its via4 onto the rail 0.045 ohm, the landing's cuts about 0.02 ohm and the VDD bridge 0.014 ohm, so the macro carries 0.63 ohm in series with the decoupling (rw_decap), 0.471 ohm of the block and 0.16 ohm of the core.
+The decoupling stands right of the clamp and the buffer, turned so that its VDD rail faces the clamp's VDD sheet, and the core grows from 198.3 x 175.5 um to 253.1 x 175.5 um. A metal3 bridge 97 um long and 24 um wide joins the clamp's VDD sheet to the decoupling's VDD rail. VSS comes back from the far rail on a metal5 sheet that covers the whole decoupling (54.1 x 169.0 um) and runs on 34 um wide over the clamp, with 105 via4 cuts along the whole of the decoupling's VSS rail (which carries metal4 for it) and a metal4 landing with 220 via4 and 504 via3 cuts onto the clamp's VSS sheet, where the clamp has no metal4. The counts are read from the GDS that `make layout` writes (KLayout).
 
-Magic's extraction joins the decoupling's VSS to the core's through the substrate taps of both, as it did for the amplifier's Cb (Section 8.4). With the via4 onto the decoupling's VSS rail left out, `signoff extract` of the core still matched its schematic, so neither LVS nor the extracted netlist can see the metal that carries the decoupling's return current, and the macro, which simulates the leaves, cannot either. tools/core_vias.py counts the cuts of that path in the drawn core instead (at least 18 via4 onto the rail and 160 via3 onto the clamp's sheet, each step under 0.05 ohm), and CI runs it after `make layout`. The planted fault decap_vss_via leaves the via4 out of a copy of layout/lna_core.tcl and is caught by that count, not by the package mu row (signoff/pending, decap_vss_path).
+The core's terms at the kit's high values (metal5 36 mohm/sq, via4 0.891 ohm and via3 8.0 ohm a cut, metal3 56 mohm/sq) are below. The metal5 term is a finite-difference solution of the drawn sheet on a 0.25 um grid, with the current entering evenly along the rail's via4 column and leaving at the landing's cuts (a scratch computation outside the project). The block's 0.471 ohm still takes the VSS current in at one short end, so with the via4 along the whole rail it is an upper bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Computation
+     - Ohm
+   * - metal5 sheet, rail to landing
+     - finite differences over the drawn sheet
+     - 0.068
+   * - via4 onto the decoupling's VSS rail
+     - 0.891 ohm / 105 cuts
+     - 0.008
+   * - landing onto the clamp's VSS sheet
+     - 0.891 ohm / 220 via4 and 8.0 ohm / 504 via3
+     - 0.020
+   * - metal3 VDD bridge
+     - 56 mohm/sq x 24 um / 97 um
+     - 0.014
+   * - Total in the core
+     -
+     - 0.110
+
+The macro therefore carries 0.58 ohm in series with the decoupling (rw_decap in cells/komet_lna.sp), 0.471 ohm of the block and 0.11 ohm of the core. Before the via4 ran along the whole rail, the core's terms were 0.179 ohm and not the 0.16 ohm written then (metal5 sheet about 0.10, one column of 20 via4 0.045, landing 0.020 and bridge 0.014), so rw_decap should have read 0.65 ohm.
+
+Magic's extraction joins two nets that both tap the substrate, as it did for the amplifier's Cb (Section 8.4), so with the via4 onto the decoupling's VSS rail left out the core still matched its schematic. Every leaf but the clamp now stands on an isosub island (GDS 81/53) drawn in layout/lna_core.tcl over its outline (`signoff help drawn`, Traps). Each island's substrate node reaches the clamp's VSS only through the leaf's own VSS metal and the core's, so LVS sees a missing cut or strap on any leaf's return. The amplifier's island stops 1 um short of the buffer's outline, which overlaps it, and of the amplifier's own island under Cb. The clamp keeps the chip's substrate. The planted fault decap_vss_via leaves the via4 onto the rail out of a copy of layout/lna_core.tcl, and `signoff run signoff/lna_core.toml` caught it by LVS: "48 nets in the layout, 47 in the schematic; in the layout, port VSS lacks 1 cap_mim_m3_1 bottom plate, 1 nfet_01v8 body, 2 nfet_01v8 source/drain". No slip was planted on the buffer's, the DAC's or the junctions' return.
+
+With the islands, the core's extraction gives GATE, SOURCE and RFIN 1.6, 2.1 and 0.7 fF more to VSS than before, while the leaves alone carry the same, so cells/lna_core_wiring.sp moved by those amounts (`make wiring`). The cause in Magic's capacitance rules was not read further.
 
 10.3 Failures on the way
 ------------------------
@@ -637,7 +665,9 @@ Magic's extraction joins the decoupling's VSS to the core's through the substrat
    * - no way to reach the VSS rail from above
      - the MIM top plates (VDD, metal4) lay over the VSS rail, so VSS could not cross the VDD rail in the core; the MIM units were shortened from 23.4 to 21.9 um and moved clear, and the rail carries metal4 with via3 (capacitance 57.9 pF at ff_hot, from 58.8 pF).
    * - the core's VSS via4 onto the decoupling left out, LVS still clean
-     - the substrate joins the two VSS nets in Magic's extraction; the cuts are counted by tools/core_vias.py (Section 10.2).
+     - the substrate joins the two VSS nets in Magic's extraction; the leaves stand on isosub islands, and LVS catches the slip (Section 10.2).
+   * - the core's series resistance of the decoupling written as 0.16 ohm
+     - its terms add to 0.179 ohm; the via4 now runs along the whole rail and the terms are recomputed from the drawn counts (0.11 ohm, rw_decap 0.58 ohm).
 
 10.4 Cost in simulation
 -----------------------
@@ -730,6 +760,10 @@ The estimates below come from the esd_rfin bench run alone at each corner (`sign
      - 15.2
 
 The negative pulse to VDD puts 5.75 V on M1. The item stays open in signoff/pending (rfin_esd).
+
+M1 is not the only thin oxide that the pulse reaches. The decoupling puts 5182 um2 of 4.1 nm gate oxide (lna_decap, Section 10.1) directly across VDD and VSS, so during a positive RFIN pulse it sees the whole clamp path's voltage of the table, 5.83 to 33.2 V, against the same 4.15 V oxide limit, and during a pulse into VDD it sees the clamp's own VDD peak (2.96 V at ss_hot in the esd bench). The rfin_esd row names both.
+
+The ff_cold figure is the kit's MOS card far outside its range, not the layout. The esd_rfin bench at ff_cold (`signoff sim signoff/komet_lna.toml esd_rfin --corner ff_cold`, merged leaves, tree of commit 9980dde) read a clamp path of 27.6 V, and a scratch copy of its deck that saved the clamp's nodes showed why: VDD rose to 26.9 V at 15 ns, 5 ns after the edge, with the shunt's gate at 23.5 V, then settled to 6.0 V at 80 to 110 ns. A DC sweep of the shunt alone (nfet_01v8, w 640 um, l 0.15 um, 64 fingers, gate on drain, outside the project) gives the reason. Its current tops out near 1.0 A at ff -40 C (1.008 A at 8 V, 0.97 A at 16 V, 1.09 A at 30 V), against 1.31 A at ff 25 C, 1.64 A at ff 85 C, 2.5 A at tt 25 C and 3.2 A at ss 85 C. Below 2 V the ff card is the strongest, as it should be; above about 4 V it falls under the tt and ss cards. At ff_cold the shunt cannot carry 1.33 A at any voltage under 30 V, so the pulse charges the decoupling until the rest of the macro takes the difference. The kit's cards are fitted to 1.8 V and hold no snapback, so none of these figures is a prediction at 1.33 A. The row stays printed as the model gives it.
 
 11.3 Sign-off after the repairs
 -------------------------------
