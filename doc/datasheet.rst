@@ -123,7 +123,7 @@ Every figure of this datasheet holds over the conditions below.
      -
      -
 
-The macro decouples its own supply with lna_decap (57.9 to 61.0 pF at 2.44 GHz with 0.63 ohm in series, the core's route included), so it asks nothing of the chip's supply network at RF. It is signed off in the package model below as well as on the 1 ohm supply feed that the other benches use, and the specification's S21, NF and S11 limits and a least mu of 1 above 100 MHz hold in both.
+The macro decouples its own supply with lna_decap (57.9 to 61.0 pF at 2.44 GHz with 0.58 ohm in series, the core's route included), so it asks nothing of the chip's supply network at RF. It is signed off in the package model below as well as on the 1 ohm supply feed that the other benches use, and the specification's S21, NF and S11 limits and a least mu of 1 above 100 MHz hold in both.
 
 .. list-table::
    :header-rows: 1

@@ -672,7 +672,7 @@ With the islands, the core's extraction gives GATE, SOURCE and RFIN 1.6, 2.1 and
 10.4 Cost in simulation
 -----------------------
 
-The decoupling extracts as 635 MOS instances, which nearly doubles the macro's 677. A power-up tone run of the rf bench at ss_hot took 12 min 58 s with it and 6 min 23 s without it (the same deck, one thread each, outside the project). CI therefore runs the sign-off configurations side by side, so that the macro's and the crossings' tone runs overlap.
+The decoupling extracts as 635 MOS instances, which nearly doubles the macro's 677. A power-up tone run of the rf bench at ss_hot took 12 min 58 s with it and 6 min 23 s without it (the same deck, one thread each, outside the project). CI therefore runs the sign-off configurations side by side, so that the macro's and the crossings' tone runs overlap. Even so, the CI run of commit 3d78b84 timed out, and the macro now simulates the leaves with their parallel fingers merged (Section 13).
 
 11. ESD and latch-up layout repairs
 ===================================
@@ -834,3 +834,356 @@ The trim refuses a part whenever the chosen code's predicted residual exceeds 0.
 The trim takes a reading as a tuple or list of exactly two items. A bare string of two characters was read as a pair, so that the reading '19' became code 1 at 9 dB.
 
 The model bench models a part that the trim refuses for its residual at the code it came nearest at, and prints trim_refused = 1, so that the model is still compared with its transistors there. The rf and trim benches refuse such a part. With G* at 15.08 dB, the pad written as 1.61 pF (a planted fault) left the ff parts 0.56 dB short at code 15, and the model's rows had no figure at ff_cold and ff_hot, which signoff does not count as a catch. Modelled at code 15, the model's S11 reads -5.7 dB at ff_cold under that fault.
+
+13. Merged fingers and sign-off time
+====================================
+
+13.1 Merged netlists
+--------------------
+
+The six drawn leaves extract as 1285 MOS fingers (lna_decap 635, lna_amp 311, lna_buffer 141, lna_trim_dac 100, lna_esd_clamp 74, lna_esd_diodes 24), nearly all of them parallel fingers on the same four nets, and with them the macro's power-up tone runs outlasted signoff's time-out. `make merged` (komet_lna/merge.py) takes each leaf's extraction from `signoff extract` and writes it into build/merged/ with every set of fingers on the same four nets, with the same model, L and finger W, merged into one instance: W, AD, AS, PD and PS summed and nf set to the finger count. m is never written, because copies made with m share one mismatch draw, while the kit's mismatch scales with 1/sqrt(l w mult), so a bank with its W summed keeps its statistics. The leaves become 81 instances: lna_amp 5, lna_buffer 3, lna_trim_dac 66, lna_esd_diodes 2, lna_esd_clamp 4 and lna_decap 1. benches/macro.toml names these files as the leaves' extracted netlists, so signoff requires each to match its schematic and to hold at least half of Magic's capacitance. The leaves' own configurations keep Magic's finger-by-finger netlists, and benches/compare.toml is the macro's configuration on them.
+
+13.2 Merged against finger by finger
+------------------------------------
+
+`make -j5 compare` runs the tran, rf, stab, esd and package benches at tt and ss_hot on both netlists and prints every figure with its difference (tools/compare.py); it took 16 min 30 s on five cores, on the tree of commit d342457. A difference marked * is over the bound that the issue set (0.02 dB in S21, tone gain and NF, 0.2 dB in S11, 0.001 in mu, 10 mV in the VDD peak); 16 of the 72 figures are. The rf bench trims each part from its own tester readings, so at ss_hot the two netlists chose codes 4 and 3, and their S21, tone gain and S11 after trim differ by that code step as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - tt, merged
+     - tt, fingers
+     - tt, difference
+     - ss_hot, merged
+     - ss_hot, fingers
+     - ss_hot, difference
+   * - tran
+     - gain_db
+     - 14.909
+     - 15.025
+     - -0.1154 *
+     - 14.644
+     - 14.737
+     - -0.0932 *
+   * - tran
+     - power_mw
+     - 18.331
+     - 18.331
+     - -0.0004
+     - 16.325
+     - 16.156
+     - +0.1692
+   * - rf
+     - tester_gain_code1_db
+     - 13.158
+     - 13.273
+     - -0.1155
+     - 13.668
+     - 13.734
+     - -0.0654
+   * - rf
+     - tester_gain_code12_db
+     - 16.212
+     - 16.331
+     - -0.1186
+     - 16.768
+     - 16.874
+     - -0.1055
+   * - rf
+     - trim_code
+     - 5
+     - 5
+     - +0
+     - 4
+     - 3
+     - +1
+   * - rf
+     - s21_db
+     - 14.952
+     - 15.068
+     - -0.1158 *
+     - 14.358
+     - 14.034
+     - +0.3238 *
+   * - rf
+     - s11_db
+     - -20.806
+     - -21.436
+     - +0.6298 *
+     - -16.593
+     - -15.76
+     - -0.8331 *
+   * - rf
+     - nf_db
+     - 2.5601
+     - 2.4694
+     - +0.0907 *
+     - 3.3371
+     - 3.3726
+     - -0.0355 *
+   * - rf
+     - junction_ff
+     - 135.28
+     - 135.29
+     - -0.01
+     - 143.02
+     - 143.05
+     - -0.03
+   * - rf
+     - junction_leak_na
+     - -0.9794
+     - -0.9811
+     - +0.0017
+     - -4.3726
+     - -4.3478
+     - -0.0248
+   * - rf
+     - rfin_bias_v
+     - 0.82353
+     - 0.82353
+     - +0
+     - 0.81447
+     - 0.80952
+     - +0.00495
+   * - rf
+     - rfin_bias_lossless_v
+     - 0.82353
+     - 0.82353
+     - +0
+     - 0.81447
+     - 0.80952
+     - +0.00495
+   * - rf
+     - lossless_bias_shift_mv
+     - 0
+     - 0
+     - +0
+     - 0.001
+     - 0.001
+     - +0
+   * - rf
+     - nf_penalty_db
+     - 0.0024
+     - -0.0001
+     - +0.0025
+     - 0.0036
+     - 0.0001
+     - +0.0035
+   * - rf
+     - tran_gain_db
+     - 14.909
+     - 15.025
+     - -0.1154 *
+     - 14.309
+     - 13.987
+     - +0.3214 *
+   * - rf
+     - package_s21_db
+     - 14.891
+     - 15.007
+     - -0.1162 *
+     - 14.296
+     - 13.972
+     - +0.3241 *
+   * - rf
+     - package_s11_db
+     - -19.323
+     - -19.811
+     - +0.4878 *
+     - -16.014
+     - -15.265
+     - -0.7492 *
+   * - rf
+     - package_nf_db
+     - 2.5257
+     - 2.4351
+     - +0.0906 *
+     - 3.2957
+     - 3.3277
+     - -0.032 *
+   * - stab
+     - mu_code0
+     - 1.0002
+     - 1.0002
+     - +0
+     - 1.0003
+     - 1.0003
+     - -2e-06
+   * - stab
+     - mu_code0_above_100mhz
+     - 1.0224
+     - 1.0224
+     - +0
+     - 1.0315
+     - 1.0317
+     - -0.000216
+   * - stab
+     - mu_code0_above_100mhz_ghz
+     - 0.1
+     - 0.1
+     - +0
+     - 0.1
+     - 0.1
+     - +0
+   * - stab
+     - mu_code15
+     - 1.0002
+     - 1.0002
+     - +0
+     - 1.0003
+     - 1.0003
+     - -2e-06
+   * - stab
+     - mu_code15_above_100mhz
+     - 1.0222
+     - 1.0222
+     - +0
+     - 1.0312
+     - 1.0314
+     - -0.000216
+   * - stab
+     - mu_code15_above_100mhz_ghz
+     - 0.1
+     - 0.1
+     - +0
+     - 0.1
+     - 0.1
+     - +0
+   * - stab
+     - mu_min
+     - 1.0002
+     - 1.0002
+     - +0
+     - 1.0003
+     - 1.0003
+     - -2e-06
+   * - stab
+     - mu_min_above_100mhz
+     - 1.0222
+     - 1.0222
+     - +0
+     - 1.0312
+     - 1.0314
+     - -0.000216
+   * - esd
+     - vdd_peak_v
+     - 2.737
+     - 2.7386
+     - -0.0016
+     - 2.9506
+     - 2.9547
+     - -0.00416
+   * - esd
+     - clamp_share
+     - 0.99999
+     - 0.99999
+     - +0
+     - 0.99999
+     - 0.99999
+     - +0
+   * - package
+     - mu_code0
+     - 1.0002
+     - 1.0002
+     - +0
+     - 1.0003
+     - 1.0003
+     - -2e-06
+   * - package
+     - mu_code0_above_100mhz
+     - 1.0219
+     - 1.0219
+     - +0
+     - 1.0308
+     - 1.031
+     - -0.000216
+   * - package
+     - mu_code0_above_100mhz_ghz
+     - 0.1
+     - 0.1
+     - +0
+     - 0.1
+     - 0.1
+     - +0
+   * - package
+     - mu_code15
+     - 1.0002
+     - 1.0002
+     - +0
+     - 1.0003
+     - 1.0003
+     - -3e-06
+   * - package
+     - mu_code15_above_100mhz
+     - 1.0218
+     - 1.0218
+     - +0
+     - 1.0307
+     - 1.0309
+     - -0.000216
+   * - package
+     - mu_code15_above_100mhz_ghz
+     - 0.1
+     - 0.1
+     - +0
+     - 0.1
+     - 0.1
+     - +0
+   * - package
+     - mu_min
+     - 1.0002
+     - 1.0002
+     - +0
+     - 1.0003
+     - 1.0003
+     - -3e-06
+   * - package
+     - mu_min_above_100mhz
+     - 1.0218
+     - 1.0218
+     - +0
+     - 1.0307
+     - 1.0309
+     - -0.000216
+
+13.3 Causes of the differences
+------------------------------
+
+Two terms of the kit's MOS cards depend on the instance and not on the device, so a bank and its fingers are not the same to them. Neither can be removed without m or an edit of the kit, so both are stated here.
+
+- Body resistance. The cards set rbodymod = 1 with rbdb, rbsb, rbpb, rbpd and rbps fixed at 50 ohm an instance, whatever its nf. Magic's netlist puts one such network on each finger, so a bank of N fingers carries 50/N ohm in its body, while the merged bank, like the schematic's single instance, carries 50 ohm. The rf bench's S-parameter and noise decks at tt, run again outside the project on a scratch copy of the kit's models_fet.spice with rbodymod = 0, read the same on both netlists to four digits (S21 15.0689 dB, S11 -21.4420 dB, NF 2.4687 dB), against merged less finger by finger of -0.1158 dB, +0.6297 dB and +0.0906 dB with the kit as it is. The finger-by-finger netlist sits within 0.001 dB of the run without the body network, so the merged one is the pessimistic of the two, by 0.12 dB in S21 and 0.09 dB in NF at tt.
+- Threshold shift. The kit's subcircuit computes delvto from the corner's swx_vth through factors in 1/l, 1/w and 1/(w l) of the instance, so a 2 um finger and a 420 um bank get different shifts. swx_vth is zero at tt and non-zero at ss and ff. The merged bank takes the shift of its whole W, as the schematic's instance (w=420 nf=210 for M1) does. At ss_hot with both parts at code 4 and rbodymod = 0, the merged netlist still reads S21 +0.067 dB, S11 -0.148 dB and NF -0.017 dB from the fingers, with the gate bias 6.3 mV lower, and the same 6.3 mV with the kit as it is. With the kit as it is, the two terms add to -0.091 dB, +0.363 dB and +0.095 dB at code 4.
+
+The tone gain and the tester readings follow S21 (merged lower by 0.115 dB at tt). Power moves 0.17 mW at ss_hot with the threshold shift, and the mu-factors and the VDD peak stay inside their bounds. G* was regenerated from the merged netlists (`make typical`, 14.969 dB), so that the trim aims at the typical gain of the netlist that is signed off.
+
+13.4 Magic's DRC of the core
+----------------------------
+
+In the CI run of commit 3d78b84, Magic's DRC of the flattened core exited with -11 after 69 warnings "Cell flat_layout boundary was redefined". The 27 boundary shapes (GDS 235/4) in the core were the FIXED_BBOX properties that the kit's device generators give each device cell; 75 more had been flattened. layout/lna_amp.tcl, lna_buffer.tcl, lna_decap.tcl, lna_esd_clamp.tcl and lna_trim_dac.tcl now remove the property before `gds write`, the GDS holds no 235/4 shape, and a KLayout XOR of every other layer against the former GDS is empty. The warnings are gone, but the crash is not: on the tree of commit d342457, `signoff run signoff/lna_core.toml` crashed in 2 of 3 runs made while `make compare` ran on five other cores, and `signoff run signoff/lna_core.toml --only drc` in 4 of 8 runs, with the same GDS each time.
+
+Core dumps of four crashing runs (gdb on Magic 8.3.629, which carries its debug information) put the fault in DBSrPaintArea called from drcTile (DRCbasic.c, line 1135), on the same edge each time: the decoupling's VSS rail and MIM bottom-plate sheet, metal3 over 3 um wide, facing out at x 253.12 um from y 0.16 to 168.84 um, where the cap1 plane beside it is cut into strips by the MIM units. On that edge the met3.3d wide-spacing trigger leaves a list of one rectangle, the capm.11 trigger then finds ten, and the capm.11 rule reads the first list with the second count, so it searches a rectangle built from memory past the list's end (its top was -1876587095 in one dump). Whether that rectangle crashes depends on what the memory holds, which differs from run to run. Every run that finished was clean, the layout is legal, and a crash of the same kind is open at Magic's maintainer (RTimothyEdwards/magic issue 398, a crash in DBSrPaintArea from areaCheck with a MIM cap in sky130). The crash is Magic's, and the pending row lna_core:drc, whose reason starts with 'tool:', says what was seen. No own check stands in for a DRC; the core's LVS and every leaf's own DRC and LVS still run in every CI run.
+
+13.5 Mismatch on both netlists
+------------------------------
+
+The trim row's 30 fixed mismatch samples at tt were run once on each netlist, on the tree of commit d342457 (`signoff sim signoff/komet_lna.toml trim --corner tt --samples 30`, 53 s, and the same with benches/compare.toml, 4 min 1 s, eight runs in parallel each).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Gain after trim less typical (dB)
+     - Gain at code 5 less typical, before trim (dB)
+     - Codes chosen
+   * - merged
+     - -0.130 to +0.146, sigma 0.079
+     - -0.312 to +0.255, sigma 0.143
+     - 4 to 6
+   * - finger by finger
+     - -0.271 to +0.041, sigma 0.090
+     - -0.271 to +0.212, sigma 0.129
+     - 4 to 5
+
+The spreads before trim agree within what 30 samples can tell (a sigma from 30 samples is uncertain by about 13%), and the draws are not paired, because the two netlists hold different instances. The finger-by-finger parts read about 0.12 dB over G*, which comes from the merged netlist, so they trim to lower codes and their errors sit lower. Both are inside the 1.0 dB limit.

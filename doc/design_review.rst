@@ -204,8 +204,8 @@ The signed-off macro was run in a package model (design notes, Section 10), its 
    * - P1
      - With VDD through 0.1 ohm and 1.0 nH and VSS through 0.2 nH, the least mu was 0.56 at 2.63 GHz (code 15) and S21 rose to 17.1 dB with S11 at -11.1 dB at tt (package bench, extracted leaves).
      - fixed
-     - New leaf lna_decap, 57.9 to 61.0 pF with 0.474 ohm computed series resistance, placed beside the clamp's supply sheets. The macro carries 0.63 ohm with the core's route. A slip that leaves the core's via4 onto its VSS rail out is invisible to LVS and to the simulated macro, because Magic's extraction joins the two VSS nets through the substrate, so the project counts that path's cuts itself.
-     - package rows package_mu (1.015 worst), package_s21 (14.39 dB), package_nf (3.20 dB), package_s11 (-16.4 dB) in signoff/komet_lna.toml, all met at the five corners in the CI run of commit 5fde682; signoff/lna_decap.toml; tools/core_vias.py in CI and the planted fault decap_vss_via (signoff/pending, decap_vss_path)
+     - New leaf lna_decap, 57.9 to 61.0 pF with 0.474 ohm computed series resistance, placed beside the clamp's supply sheets. The macro carries 0.58 ohm with the core's route (first written as 0.63 ohm, Section 6, S4). The decoupling stands on an isosub island in the core, so LVS sees a slip that leaves the core's via4 onto its VSS rail out (Section 6, S2).
+     - package rows package_mu (1.015 worst), package_s21 (14.39 dB), package_nf (3.20 dB), package_s11 (-16.4 dB) in signoff/komet_lna.toml, all met at the five corners in the CI run of commit 5fde682; signoff/lna_decap.toml; the planted fault decap_vss_via, caught by LVS in signoff/lna_core.toml
    * - L1
      - The PAD net was one 2.0 um metal3 bar with a 1 um pin, 665 mA per um at 1.33 A.
      - fixed
@@ -261,3 +261,97 @@ The signed-off macro was run in a package model (design notes, Section 10), its 
      - fixed
      - A linear stand-in macro and junction cell in tests/cases/ with known gain, S11, NF, bias, capacitance and leakage.
      - tests/test_bench.py
+
+6. Review of the sign-off
+=========================
+
+A review of the drawn macro with its package and repairs measured the GDS (cut counts, widths, ring continuity) and ran the package rows, and found the sign-off itself could no longer finish. It also mutated the Python that the package work added, and eight mutations survived every test. Each case is listed below with its severity, what was done and the run or test that covers it now. Each mutation of K7 to K14 was applied to a scratch copy of the project, and the tests named beside it failed on that copy (a scratch runner outside the project, tests/test_bench.py, tests/test_model.py and tests/test_trim.py).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 8 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - State
+     - Fix or reason
+     - Covered by
+   * - S1
+     - `bash .ci/run` of commit 3d78b84 ended SIGNOFF FAIL after 64 minutes: the tran bench at tt and the rf bench at all five corners gave no value in signoff/komet_lna.toml ("ngspice had not finished after 30 minutes"), and the rf bench at ss_rlow_cold timed out in signoff/komet_lna_crossings.toml. The six leaves extracted as 1285 MOS fingers.
+     - serious
+     - fixed
+     - `make merged` (komet_lna/merge.py) writes each leaf's extraction with parallel fingers merged into build/merged/, 81 MOS instances with W, AD, AS, PD and PS summed and nf the finger count, never m; benches/macro.toml names them as the leaves' extracted netlists. The leaves' own configurations keep Magic's netlists. `make compare` holds the merged against the finger-by-finger netlists at tt and ss_hot; every difference over its bound has a stated cause (design notes, Section 13).
+     - CI_TIMES_S1
+   * - S2
+     - The pending row decap_vss_path said that LVS cannot see the decoupling's VSS return, while `signoff help drawn` (Traps) gives 81/53 over one of two grounds that both tap the substrate as the remedy; the amplifier's Cb, which Magic had also joined through the substrate, had no such guard.
+     - moderate
+     - fixed
+     - isosub islands (81/53) over every leaf but the clamp in layout/lna_core.tcl, and one under the amplifier's Cb, RS and their diode in layout/lna_amp.tcl. The planted fault decap_vss_via is now written with fails = "lvs", and a new fault amp_cb_strap shortens the Cb strap. tools/core_vias.py, komet_lna/layout_check.py, their tests, the CI line and the pending row are gone.
+     - `signoff run signoff/lna_core.toml`: LVS, faults 2 of 2 (decap_vss_via caught by LVS: "48 nets in the layout, 47 in the schematic; in the layout, port VSS lacks 1 cap_mim_m3_1 bottom plate, 1 nfet_01v8 body, 2 nfet_01v8 source/drain"); `signoff run signoff/lna_amp.toml`: amp_cb_strap caught by LVS
+   * - S3
+     - Magic's DRC of the core exited with -11 after 69 warnings "Cell flat_layout boundary was redefined", while the same check passed alone.
+     - serious
+     - open, 'tool:' row
+     - The 27 boundary shapes (235/4) were the generator cells' FIXED_BBOX properties, and are no longer written (layout/lna_amp.tcl, lna_buffer, lna_decap, lna_esd_clamp and lna_trim_dac remove them before `gds write`); the warnings are gone, but the crash is not. Core dumps of the crashing runs show it in Magic's drcTile: at the decoupling's VSS rail edge, x 253.12 um, the capm.11 rule reads the met3.3d wide-spacing rule's one-entry rectangle list with its own trigger's ten-entry count, and searches a rectangle made from memory past the list. It is Magic's, with a legal layout, and it struck 6 of 11 runs of the same GDS; every run that finished was clean.
+     - signoff/pending row lna_core:drc, starting 'tool:'; design notes, Section 13.4
+   * - S4
+     - The core's terms of the decoupling's series resistance added to 0.179 ohm, not the 0.16 ohm written, so rw_decap should have been 0.65 ohm, with one column of 20 via4 at x 251.6 as the largest term.
+     - minor
+     - fixed
+     - The metal5 sheet covers the whole decoupling with 105 via4 cuts along its VSS rail; the core's terms, recomputed from the drawn counts, add to 0.110 ohm, and rw_decap is 0.58 ohm in cells/komet_lna.sp.
+     - tests/test_blocks.py (rw_decap 0.58); design notes, Section 10.2; package rows in signoff/komet_lna.toml
+   * - S5
+     - The RFIN estimate named M1 only, while the decoupling's 5182 um2 of 4.1 nm oxide sees the whole clamp path during an RFIN pulse; the clamp path at 1.33 A read 33.2 V at ff_cold and 5.8 to 8.9 V elsewhere, without a cause.
+     - moderate
+     - fixed, still open as a limit
+     - The rfin_esd row and the design notes name the decoupling's oxide beside M1. One esd_rfin run at ff_cold and a DC sweep of the shunt alone show the cause: the kit's ff card, far above its 1.8 V range, tops out near 1.0 A at -40 C, so the shunt cannot carry 1.33 A and the pulse charges the decoupling.
+     - esd_rfin bench; signoff/pending row rfin_esd; design notes, Section 11.2
+   * - K7
+     - gain_table without `option temp=` passed every test.
+     - moderate
+     - fixed
+     - A stand-in macro whose gain depends on temperature is tabled at 85, -40 and 25 C in one run, and each step must read its own temperature's gain.
+     - tests/test_bench.py::test_gain_table_runs_each_step_at_its_own_temperature
+   * - K8
+     - tester_trim reading at 85 C passed every test.
+     - moderate
+     - fixed
+     - With the header of ss_hot (85 C, 1.62 V), the readings must be the temperature stand-in's gains at 25 C and 1.80 V.
+     - tests/test_bench.py::test_tester_reads_at_25_c_and_1v80_at_a_hot_corner
+   * - K9
+     - The lossless NF run taking the full macro, so the penalty read 0, passed every test, because the stand-in noise figure ignored its keywords.
+     - moderate
+     - fixed
+     - The test's junction stand-in carries a known 5 kohm shunt, and the lossless NF must be that of the part without it, at the same bias.
+     - tests/test_bench.py::test_lossless_noise_figure_runs_without_the_junctions
+   * - K10
+     - The package noise fixture's source returned to the macro's VSS, or the macro's VSS put on board ground, passed every test.
+     - moderate
+     - fixed
+     - The package NF of a stand-in is held to its hand value with the source on board ground, and the package rails to VSS behind 0.2 nH.
+     - tests/test_bench.py::test_package_noise_source_returns_to_the_board, test_package_rails_hold_the_bond_wires
+   * - K11
+     - Bias, capacitance and leakage swapped in the lossless run's returned figures passed every test.
+     - minor
+     - fixed
+     - A test gives the three figures unequal known values and holds each by its name.
+     - tests/test_bench.py::test_lossless_figures_keep_their_names
+   * - K12
+     - run() ignoring an Error line when ngspice exits 0 (for example `alter vnosuch dc=2` in .control) passed every test.
+     - serious
+     - fixed
+     - A test runs a deck whose .control alters a source that does not exist, and requires the bench to fail.
+     - tests/test_bench.py::test_an_error_line_fails_a_run_that_exits_0
+   * - K13
+     - The worst S11 taken at the first point, or the band shrunk to its low edge, passed every test, because both tests had their worst S11 at 2.40 GHz.
+     - moderate
+     - fixed
+     - Stand-ins with the worst S11 in the band's middle and at its high edge for the bench, and at the low edge, the middle and the high edge for the model.
+     - tests/test_bench.py::test_sparameters_find_the_worst_s11_anywhere_in_the_band; tests/test_model.py::test_figures_take_the_worst_s11_anywhere_in_the_band
+   * - K14
+     - A part refused between codes named the neighbour as its nearest code, and the test accepted either code.
+     - minor
+     - fixed
+     - The refusal must name the chosen code as nearest, 0.51 dB to either side of codes 0, 1 and 2, with the tester's readings in both orders.
+     - tests/test_trim.py::test_residual_limit_between_codes

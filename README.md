@@ -69,7 +69,7 @@ Each drawn block has its own configuration, with zero DRC errors in the kit's KL
 
 signoff/komet_lna_crossings.toml keeps the two crossing corners where the trim once refused the part (ss transistors with res_high_po and MIM low, at -40 and 85 C) with the after-trim rows and the specification's limits. The other crossings were run once with `make crossings`, and their results are in doc/design_notes.rst, Section 5.
 
-Four faults are planted by the sign-off in copies of the project: the clamp's gate strapped to VSS (tests/faults/clamp_gate_low.patch, caught by the esd row), the pad model written as 1.61 pF (tests/faults/pad_capacitance_units.patch, caught by the model's S11 row), a via left out of the core's IBUF route (tests/faults/core_ibuf_via.patch, caught by LVS of the core) and the via4 onto the decoupling's VSS rail left out of the core (tests/faults/decap_vss_via.patch). Magic's extraction joins the decoupling's VSS to the core's through the substrate, so LVS cannot see that last slip, and tools/core_vias.py, which counts the cuts of that path and runs in CI, catches it in signoff's stead. The generated files (the trim's typical gain and the core's wiring) are built again in CI and held equal to the committed ones. signoff/pending, which CI prints, lists the RFIN protection, the decoupling's VSS path that signoff cannot judge, and the low-gain and power-down modes, which are not built yet.
+Five faults are planted by the sign-off in copies of the project: the clamp's gate strapped to VSS (tests/faults/clamp_gate_low.patch, caught by the esd row), the pad model written as 1.61 pF (tests/faults/pad_capacitance_units.patch, caught by the model's S11 row), a via left out of the core's IBUF route (tests/faults/core_ibuf_via.patch, caught by LVS of the core), the via4 onto the decoupling's VSS rail left out of the core (tests/faults/decap_vss_via.patch, caught by LVS of the core) and the amplifier's Cb strap stopped short of its VSS bar (tests/faults/amp_cb_strap.patch, caught by LVS of the amplifier). The last two slips are seen because the leaves stand on isosub islands (GDS 81/53), which keep Magic's extraction from joining two grounds through the substrate. The generated files (the trim's typical gain and the core's wiring) are built again in CI and held equal to the committed ones. signoff/pending, which CI prints, lists the RFIN protection, a crash of Magic's DRC of the core that is Magic's own (a 'tool:' row, doc/design_notes.rst, Section 13.4), and the low-gain and power-down modes, which are not built yet.
 
 The macro holds no synthesised logic. The trim code comes in on four static pins and is decoded by one inverter pair a bit inside the DAC, so the project has no logic bench and no digital flow.
 
@@ -129,6 +129,8 @@ make signoff
 | records | runs the model at every code at -40, 25 and 85 C on each corner's process and supply, into doc/records/ |
 | plots | remakes the datasheet's plots in doc/plots/ |
 | wiring | regenerates the core's inter-block wiring from its extraction |
+| merged | writes each drawn leaf's extraction with its parallel fingers merged into build/merged/, the netlists the macro's configurations simulate |
+| compare | runs the macro's tran, rf, stab, esd and package benches at tt and ss_hot on the merged and on Magic's finger-by-finger netlists and prints every figure with its difference, outside CI (`make -j5 compare`, about 17 minutes) |
 | noise | prints the noise factor terms of the schematic macro at tt |
 
 | Folder | Contents |
@@ -136,9 +138,9 @@ make signoff
 | cells/ | the six leaf blocks, the core and the macro, hand-written SPICE; the core's extracted wiring, generated |
 | layout/ | one Magic Tcl script for each leaf and one for the core |
 | models/ | lumped inductors (Q of 10) and the pad model |
-| benches/ | ngspice decks (the package bench among them), the command benches (rf, trim, model, linearity), the macro's cells and benches for the sign-off configurations, the records configuration |
-| komet_lna/ | production trim, the model and its block runs, measurements, deck helpers, stored typical gain, core wiring generator, cut count of the decoupling's VSS path |
+| benches/ | ngspice decks (the package bench among them), the command benches (rf, trim, model, linearity), the macro's cells and benches for the sign-off configurations, the records configuration, the macro on finger-by-finger netlists for `make compare` |
+| komet_lna/ | production trim, the model and its block runs, measurements, deck helpers, stored typical gain, core wiring generator, merge of the leaves' parallel fingers |
 | tests/ | pytest cases; test inputs in tests/cases/, planted faults in tests/faults/ |
-| tools/ | noise breakdown of the macro, datasheet plots, model records, the decoupling's VSS path check |
+| tools/ | noise breakdown of the macro, datasheet plots, model records, the merged against finger-by-finger comparison |
 | doc/ | datasheet with its plots and the model's records, design review and design notes |
 | signoff/ | sign-off configurations of the macro, its crossings, each drawn block and the core, the locked limits and the pending list |
