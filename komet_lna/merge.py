@@ -7,7 +7,7 @@
 # AD, AS, PD and PS summed and nf set to the finger count. m is never used,
 # because copies made with m share one mismatch draw, while the kit's
 # mismatch scales with 1/sqrt(l w mult), so a summed W keeps the bank's
-# statistics.
+# statistics. The leaves of KEPT are written finger by finger.
 
 import re
 import sys
@@ -19,6 +19,15 @@ SWAPPED   = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 SCALE     = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
              "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER    = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?$", re.I)
+
+
+# Leaves whose fingers are kept. The kit's cards give every instance its own
+# 50 ohm body network whatever its nf, so a merged bank carries N times the
+# body resistance of its N fingers. In the clamp's shunt that network carries
+# the ESD current: with the clamp merged, the esd_rfin run at tt had not
+# finished after 18 minutes, and with its fingers kept it takes 3 s and reads
+# what Magic's whole netlist reads (design notes, Section 13.3).
+KEPT = {"lna_esd_clamp": "fingers kept, because their body networks carry the ESD current"}
 
 
 class MergeError(ValueError):
@@ -117,11 +126,14 @@ def merge(text):
 
 
 def merged_cell(cell, text):
-    """One leaf's extraction merged, with its title line saying so."""
+    """One leaf's extraction merged, or kept finger by finger for a leaf of KEPT, with its title line saying so."""
     merged, before, after = merge(text)
     title = f"* {cell}, extracted by Magic"
     if not merged.startswith(title):
         raise MergeError(f"{cell}: the extraction does not open with {title!r}")
+    if cell in KEPT:
+        kept = text.replace(title, f"{title}, {KEPT[cell]} (komet_lna/merge.py)", 1)
+        return kept, before, before
     merged = merged.replace(title, f"{title}, parallel fingers merged by komet_lna/merge.py", 1)
     return merged, before, after
 

@@ -4,7 +4,7 @@
 
 import pytest
 
-from komet_lna.merge import MergeError, merge, merged_cell, spice_number
+from komet_lna.merge import KEPT, MergeError, merge, merged_cell, spice_number
 
 
 def instances(text):
@@ -98,3 +98,17 @@ def test_title_names_the_merge(bank):
 def test_netlist_of_another_cell_fails(bank):
     with pytest.raises(MergeError, match="does not open"):
         merged_cell("lna_amp", bank)
+
+
+def test_the_clamp_keeps_its_fingers(bank):
+    clamp = bank.replace("* bank, extracted by Magic", "* lna_esd_clamp, extracted by Magic", 1)
+    text, before, after = merged_cell("lna_esd_clamp", clamp)
+    assert (before, after) == (7, 7)
+    assert text.splitlines()[1:] == clamp.splitlines()[1:]
+    assert text.splitlines()[0] == ("* lna_esd_clamp, extracted by Magic, fingers kept, because "
+                                    "their body networks carry the ESD current (komet_lna/merge.py)")
+    assert set(KEPT) == {"lna_esd_clamp"}
+
+    other = bank.replace("* bank, extracted by Magic", "* lna_decap, extracted by Magic", 1)
+    assert merged_cell("lna_decap", other)[1:] == (7, 5)
+
