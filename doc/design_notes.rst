@@ -763,7 +763,7 @@ The negative pulse to VDD puts 5.75 V on M1. The item stays open in signoff/pend
 
 M1 is not the only thin oxide that the pulse reaches. The decoupling puts 5182 um2 of 4.1 nm gate oxide (lna_decap, Section 10.1) directly across VDD and VSS, so during a positive RFIN pulse it sees the whole clamp path's voltage of the table, 5.83 to 33.2 V, against the same 4.15 V oxide limit, and during a pulse into VDD it sees the clamp's own VDD peak (2.96 V at ss_hot in the esd bench). The rfin_esd row names both.
 
-The ff_cold figure is the kit's MOS card far outside its range, not the layout. The esd_rfin bench at ff_cold (`signoff sim signoff/komet_lna.toml esd_rfin --corner ff_cold`, merged leaves, tree of commit 9980dde) read a clamp path of 27.6 V, and a scratch copy of its deck that saved the clamp's nodes showed why: VDD rose to 26.9 V at 15 ns, 5 ns after the edge, with the shunt's gate at 23.5 V, then settled to 6.0 V at 80 to 110 ns. A DC sweep of the shunt alone (nfet_01v8, w 640 um, l 0.15 um, 64 fingers, gate on drain, outside the project) gives the reason. Its current tops out near 1.0 A at ff -40 C (1.008 A at 8 V, 0.97 A at 16 V, 1.09 A at 30 V), against 1.31 A at ff 25 C, 1.64 A at ff 85 C, 2.5 A at tt 25 C and 3.2 A at ss 85 C. Below 2 V the ff card is the strongest, as it should be; above about 4 V it falls under the tt and ss cards. At ff_cold the shunt cannot carry 1.33 A at any voltage under 30 V, so the pulse charges the decoupling until the rest of the macro takes the difference. The kit's cards are fitted to 1.8 V and hold no snapback, so none of these figures is a prediction at 1.33 A. The row stays printed as the model gives it.
+The ff_cold figure is the kit's MOS card far outside its range, not the layout. The esd_rfin bench at ff_cold (`signoff sim signoff/komet_lna.toml esd_rfin --corner ff_cold`, tree of commit 9980dde, with the clamp merged too, Section 13.3) read a clamp path of 27.6 V, and 27.9 V with the clamp's fingers kept (tree of commit 07ce28c). A scratch copy of the first deck that saved the clamp's nodes showed why: VDD rose to 26.9 V at 15 ns, 5 ns after the edge, with the shunt's gate at 23.5 V, then settled to 6.0 V at 80 to 110 ns. A DC sweep of the shunt alone (nfet_01v8, w 640 um, l 0.15 um, 64 fingers, gate on drain, outside the project) gives the reason. Its current tops out near 1.0 A at ff -40 C (1.008 A at 8 V, 0.97 A at 16 V, 1.09 A at 30 V as one instance; 0.955, 0.970 and 1.086 A as 64 instances of 10 um), against 1.31 A at ff 25 C, 1.64 A at ff 85 C, 2.5 A at tt 25 C and 3.2 A at ss 85 C. Below 2 V the ff card is the strongest, as it should be; above about 4 V it falls under the tt and ss cards. At ff_cold the shunt cannot carry 1.33 A at any voltage under 30 V, so the pulse charges the decoupling until the rest of the macro takes the difference. The kit's cards are fitted to 1.8 V and hold no snapback, so none of these figures is a prediction at 1.33 A. The row stays printed as the model gives it.
 
 11.3 Sign-off after the repairs
 -------------------------------
@@ -841,12 +841,12 @@ The model bench models a part that the trim refuses for its residual at the code
 13.1 Merged netlists
 --------------------
 
-The six drawn leaves extract as 1285 MOS fingers (lna_decap 635, lna_amp 311, lna_buffer 141, lna_trim_dac 100, lna_esd_clamp 74, lna_esd_diodes 24), nearly all of them parallel fingers on the same four nets, and with them the macro's power-up tone runs outlasted signoff's time-out. `make merged` (komet_lna/merge.py) takes each leaf's extraction from `signoff extract` and writes it into build/merged/ with every set of fingers on the same four nets, with the same model, L and finger W, merged into one instance: W, AD, AS, PD and PS summed and nf set to the finger count. m is never written, because copies made with m share one mismatch draw, while the kit's mismatch scales with 1/sqrt(l w mult), so a bank with its W summed keeps its statistics. The leaves become 81 instances: lna_amp 5, lna_buffer 3, lna_trim_dac 66, lna_esd_diodes 2, lna_esd_clamp 4 and lna_decap 1. benches/macro.toml names these files as the leaves' extracted netlists, so signoff requires each to match its schematic and to hold at least half of Magic's capacitance. The leaves' own configurations keep Magic's finger-by-finger netlists, and benches/compare.toml is the macro's configuration on them.
+The six drawn leaves extract as 1285 MOS fingers (lna_decap 635, lna_amp 311, lna_buffer 141, lna_trim_dac 100, lna_esd_clamp 74, lna_esd_diodes 24), nearly all of them parallel fingers on the same four nets, and with them the macro's power-up tone runs outlasted signoff's time-out. `make merged` (komet_lna/merge.py) takes each leaf's extraction from `signoff extract` and writes it into build/merged/ with every set of fingers on the same four nets, with the same model, L and finger W, merged into one instance: W, AD, AS, PD and PS summed and nf set to the finger count. m is never written, because copies made with m share one mismatch draw, while the kit's mismatch scales with 1/sqrt(l w mult), so a bank with its W summed keeps its statistics. The leaves become 151 instances: lna_amp 5, lna_buffer 3, lna_trim_dac 66, lna_esd_diodes 2 and lna_decap 1, and lna_esd_clamp keeps its 74 fingers (Section 13.3). benches/macro.toml names these files as the leaves' extracted netlists, so signoff requires each to match its schematic and to hold at least half of Magic's capacitance. The leaves' own configurations keep Magic's finger-by-finger netlists, and benches/compare.toml is the macro's configuration on them.
 
 13.2 Merged against finger by finger
 ------------------------------------
 
-`make -j5 compare` runs the tran, rf, stab, esd and package benches at tt and ss_hot on both netlists and prints every figure with its difference (tools/compare.py); it took 16 min 30 s on five cores, on the tree of commit d342457. A difference marked * is over the bound that the issue set (0.02 dB in S21, tone gain and NF, 0.2 dB in S11, 0.001 in mu, 10 mV in the VDD peak); 16 of the 72 figures are. The rf bench trims each part from its own tester readings, so at ss_hot the two netlists chose codes 4 and 3, and their S21, tone gain and S11 after trim differ by that code step as well.
+`make -j5 compare` runs the tran, rf, stab, esd and package benches at tt and ss_hot on both netlists and prints every figure with its difference (tools/compare.py); it took 16 min 30 s on five cores, on the tree of commit d342457. The merged side was run again on the tree of commit 07ce28c, where the clamp keeps its fingers, against the same finger-by-finger runs, and the table gives that run. A difference marked * is over the bound that the issue set (0.02 dB in S21, tone gain and NF, 0.2 dB in S11, 0.001 in mu, 10 mV in the VDD peak); 16 of the 72 figures are. The rf bench trims each part from its own tester readings, so at ss_hot the two netlists chose codes 4 and 3, and their S21, tone gain and S11 after trim differ by that code step as well.
 
 .. list-table::
    :header-rows: 1
@@ -887,10 +887,10 @@ The six drawn leaves extract as 1285 MOS fingers (lna_decap 635, lna_amp 311, ln
      - tester_gain_code12_db
      - 16.212
      - 16.331
-     - -0.1186
+     - -0.1187
      - 16.768
      - 16.874
-     - -0.1055
+     - -0.1056
    * - rf
      - trim_code
      - 5
@@ -909,9 +909,9 @@ The six drawn leaves extract as 1285 MOS fingers (lna_decap 635, lna_amp 311, ln
      - +0.3238 *
    * - rf
      - s11_db
-     - -20.806
+     - -20.807
      - -21.436
-     - +0.6298 *
+     - +0.6297 *
      - -16.593
      - -15.76
      - -0.8331 *
@@ -991,10 +991,10 @@ The six drawn leaves extract as 1285 MOS fingers (lna_decap 635, lna_amp 311, ln
      - package_s11_db
      - -19.323
      - -19.811
-     - +0.4878 *
+     - +0.4877 *
      - -16.014
      - -15.265
-     - -0.7492 *
+     - -0.7493 *
    * - rf
      - package_nf_db
      - 2.5257
@@ -1069,12 +1069,12 @@ The six drawn leaves extract as 1285 MOS fingers (lna_decap 635, lna_amp 311, ln
      - -0.000216
    * - esd
      - vdd_peak_v
-     - 2.737
      - 2.7386
-     - -0.0016
-     - 2.9506
+     - 2.7386
+     - +0
      - 2.9547
-     - -0.00416
+     - 2.9547
+     - +0
    * - esd
      - clamp_share
      - 0.99999
@@ -1151,12 +1151,14 @@ The six drawn leaves extract as 1285 MOS fingers (lna_decap 635, lna_amp 311, ln
 13.3 Causes of the differences
 ------------------------------
 
-Two terms of the kit's MOS cards depend on the instance and not on the device, so a bank and its fingers are not the same to them. Neither can be removed without m or an edit of the kit, so both are stated here.
+Two terms of the kit's MOS cards depend on the instance and not on the device, so a bank and its fingers are not the same to them. Neither can be removed from a bank without m or an edit of the kit, so both are stated here, and the one leaf where the first of them matters at ESD currents keeps its fingers.
 
 - Body resistance. The cards set rbodymod = 1 with rbdb, rbsb, rbpb, rbpd and rbps fixed at 50 ohm an instance, whatever its nf. Magic's netlist puts one such network on each finger, so a bank of N fingers carries 50/N ohm in its body, while the merged bank, like the schematic's single instance, carries 50 ohm. The rf bench's S-parameter and noise decks at tt, run again outside the project on a scratch copy of the kit's models_fet.spice with rbodymod = 0, read the same on both netlists to four digits (S21 15.0689 dB, S11 -21.4420 dB, NF 2.4687 dB), against merged less finger by finger of -0.1158 dB, +0.6297 dB and +0.0906 dB with the kit as it is. The finger-by-finger netlist sits within 0.001 dB of the run without the body network, so the merged one is the pessimistic of the two, by 0.12 dB in S21 and 0.09 dB in NF at tt.
 - Threshold shift. The kit's subcircuit computes delvto from the corner's swx_vth through factors in 1/l, 1/w and 1/(w l) of the instance, so a 2 um finger and a 420 um bank get different shifts. swx_vth is zero at tt and non-zero at ss and ff. The merged bank takes the shift of its whole W, as the schematic's instance (w=420 nf=210 for M1) does. At ss_hot with both parts at code 4 and rbodymod = 0, the merged netlist still reads S21 +0.067 dB, S11 -0.148 dB and NF -0.017 dB from the fingers, with the gate bias 6.3 mV lower, and the same 6.3 mV with the kit as it is. With the kit as it is, the two terms add to -0.091 dB, +0.363 dB and +0.095 dB at code 4.
 
-The tone gain and the tester readings follow S21 (merged lower by 0.115 dB at tt). Power moves 0.17 mW at ss_hot with the threshold shift, and the mu-factors and the VDD peak stay inside their bounds. G* was regenerated from the merged netlists (`make typical`, 14.969 dB), so that the trim aims at the typical gain of the netlist that is signed off.
+- The clamp. A run of esd_rfin at tt (1.33 A into VDD for 100 ns) with all six leaves merged had not finished after 18 minutes in a CI run, while the same deck took 28 s with Magic's finger-by-finger netlists, 2.2 s with the merged ones on the scratch kit with rbodymod = 0, and 2.9 s with the merged ones but the clamp's 74 fingers kept (a scratch copy of the deck, one thread each, outside the project). The last two read a clamp path of 6.811 and 6.805 V, the finger-by-finger netlists 6.805 V. The shunt's 64 fingers carry the pulse, and with them merged their body current flows through one 50 ohm network instead of 64 in parallel, which the solver follows in very small steps. komet_lna/merge.py therefore keeps the clamp finger by finger (KEPT), and `signoff sim signoff/komet_lna.toml esd_rfin --corner tt` takes 17 s.
+
+The tone gain and the tester readings follow S21 (merged lower by 0.115 dB at tt). Power moves 0.17 mW at ss_hot with the threshold shift, the mu-factors stay inside their bound, and the VDD peak of the esd bench, where the clamp keeps its fingers, is the same on both. G* was regenerated from the merged netlists (`make typical`, 14.969 dB), so that the trim aims at the typical gain of the netlist that is signed off.
 
 13.4 Magic's DRC of the core
 ----------------------------

@@ -281,7 +281,7 @@ A review of the drawn macro with its package and repairs measured the GDS (cut c
      - `bash .ci/run` of commit 3d78b84 ended SIGNOFF FAIL after 64 minutes: the tran bench at tt and the rf bench at all five corners gave no value in signoff/komet_lna.toml ("ngspice had not finished after 30 minutes"), and the rf bench at ss_rlow_cold timed out in signoff/komet_lna_crossings.toml. The six leaves extracted as 1285 MOS fingers.
      - serious
      - fixed
-     - `make merged` (komet_lna/merge.py) writes each leaf's extraction with parallel fingers merged into build/merged/, 81 MOS instances with W, AD, AS, PD and PS summed and nf the finger count, never m; benches/macro.toml names them as the leaves' extracted netlists. The leaves' own configurations keep Magic's netlists. `make compare` holds the merged against the finger-by-finger netlists at tt and ss_hot; every difference over its bound has a stated cause (design notes, Section 13).
+     - `make merged` (komet_lna/merge.py) writes each leaf's extraction with parallel fingers merged into build/merged/, 151 MOS instances with W, AD, AS, PD and PS summed and nf the finger count, never m, and the clamp's 74 fingers kept because their body networks carry the ESD current; benches/macro.toml names them as the leaves' extracted netlists. The leaves' own configurations keep Magic's netlists. `make compare` holds the merged against the finger-by-finger netlists at tt and ss_hot; every difference over its bound has a stated cause (design notes, Section 13).
      - CI_TIMES_S1
    * - S2
      - The pending row decap_vss_path said that LVS cannot see the decoupling's VSS return, while `signoff help drawn` (Traps) gives 81/53 over one of two grounds that both tap the substrate as the remedy; the amplifier's Cb, which Magic had also joined through the substrate, had no such guard.
