@@ -24,7 +24,7 @@ komet-lna is the 2.44 GHz receive low-noise amplifier of a SKY130 wireless micro
 
 The six blocks in brackets are drawn as one core of 253.1 x 175.5 um. The pad, the three inductors (Q of 10 at 2.44 GHz) and the package sit outside it. The macro holds no synthesised logic: the trim code comes in on four static pins and the DAC decodes it with one inverter pair a bit, so the macro has no logic bench or flow.
 
-The main figures at the typical corner (tt, 1.80 V, 25 C, trim code 5) are given below, from the transistors with the drawn core extracted, in the CI run of Section 11.
+The main figures at the typical corner (tt, 1.80 V, 25 C, trim code 5) are given below, from the transistors with the drawn core extracted and the leaves' parallel fingers merged, in the CI run of Section 11.
 
 .. list-table::
    :header-rows: 1
@@ -32,17 +32,17 @@ The main figures at the typical corner (tt, 1.80 V, 25 C, trim code 5) are given
    * - Parameter
      - Typical
    * - Transducer gain S21 at 2.44 GHz
-     - 15.1 dB
+     - 15.0 dB
    * - Noise figure at 2.44 GHz, pad and protection included
-     - 2.47 dB
+     - 2.56 dB
    * - Input match S11, 2.40 to 2.48 GHz
-     - -21.5 dB
+     - -20.8 dB
    * - Supply power
      - 18.3 mW
    * - Input 1 dB compression point
-     - -17.6 dBm
+     - -17.5 dBm
    * - Input third-order intercept
-     - -6.5 dBm
+     - -6.4 dBm
 
 2. Pins
 =======
@@ -162,7 +162,7 @@ The ratings below are the ones simulated for the macro. No stress beyond the ope
      - 0.008 uA at most (limit 10 uA)
      - extracted, powerup bench (ff)
    * - 2 kV HBM pulse into RFIN (1.33 A)
-     - not rated: M1's gate-source is estimated at 12.2 to 37.0 V against an oxide limit of 4.15 V
+     - not rated: M1's gate-source is estimated at 12.2 to 34.2 V against an oxide limit of 4.15 V, and the decoupling's oxide sees the clamp path, 5.8 to 27.9 V
      - estimate, not a simulation of the junctions, esd_rfin bench
 
 The RFIN figure is an estimate because no compact model of the kit gives a junction's voltage at an ampere. It is built from the clamp path simulated at 1.33 A and a lower bound of the junction drop from the contacts on both sides of each drawn junction and the metal (design notes, Sections 7 and 11). RFIN must therefore be protected at the package or board for 2 kV HBM, or handled as a 0 V HBM pin.
@@ -170,7 +170,7 @@ The RFIN figure is an estimate because no compact model of the kit gives a junct
 5. Electrical characteristics
 =============================
 
-The table below gives each figure's minimum, typical and maximum over the five sign-off corners: tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with slow resistors and capacitors on ss and fast ones on ff. Typical is tt. Every figure comes from the transistors with the six drawn leaves extracted (Magic, capacitance only) and the core's extracted wiring, beside the undrawn pad, inductors, Rg and the computed resistance of the clamp rails and the decoupling, in the CI run of `signoff run signoff/komet_lna.toml` named in Section 11. The rows after trim use the code that the production trim returns at each corner.
+The table below gives each figure's minimum, typical and maximum over the five sign-off corners: tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with slow resistors and capacitors on ss and fast ones on ff. Typical is tt. Every figure comes from the transistors with the six drawn leaves extracted (Magic, capacitance only, with parallel fingers merged in all but the clamp, design notes, Section 13) and the core's extracted wiring, beside the undrawn pad, inductors, Rg and the computed resistance of the clamp rails and the decoupling, in the CI run of `signoff run signoff/komet_lna.toml` named in Section 11. The rows after trim use the code that the production trim returns at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -182,45 +182,45 @@ The table below gives each figure's minimum, typical and maximum over the five s
      - Limit
      - Bench
    * - S21 at 2.44 GHz after trim
-     - 14.46
-     - 15.07
-     - 15.94
+     - 14.36
+     - 14.95
+     - 15.86
      - at least 11 dB
      - rf
    * - Tone gain from power-up, after trim
-     - 14.41
-     - 15.03
-     - 15.89
+     - 14.31
+     - 14.91
+     - 15.80
      - at least 11 dB
      - rf
    * - Noise figure at 2.44 GHz, after trim
-     - 1.71
-     - 2.47
-     - 3.24
+     - 1.79
+     - 2.56
+     - 3.34
      - at most 4.5 dB
      - rf
    * - S11, worst from 2.40 to 2.48 GHz, after trim
-     - -27.1
-     - -21.5
-     - -17.0
+     - -27.8
+     - -20.8
+     - -16.6
      - at most -8 dB
      - rf
    * - NF less NF with lossless junctions
-     - -0.0001
-     - -0.0001
-     - 0.0026
+     - 0.0014
+     - 0.0024
+     - 0.0046
      - at most 0.3 dB (stretch)
      - rf
    * - Gain after trim less typical gain at the same temperature
-     - -0.13
+     - -0.11
      - 0.00
-     - +0.34
+     - +0.32
      - within 1.0 dB
      - trim
    * - Gain at code 5 less typical gain, before trim
-     - -0.80
+     - -0.83
      - 0.00
-     - +0.45
+     - +0.48
      - printed
      - trim
    * - Least mu-factor, 10 MHz to 20 GHz, codes 0 and 15
@@ -236,27 +236,27 @@ The table below gives each figure's minimum, typical and maximum over the five s
      - at most 22 mW
      - tran
    * - Model NF less transistor NF, after trim
-     - -0.0004
+     - -0.0005
      -
-     - +0.0017
+     - +0.0015
      - within 0.3 dB
      - model
    * - S21 at 2.44 GHz after trim, in the package
-     - 14.39
-     - 15.01
-     - 15.87
+     - 14.30
+     - 14.89
+     - 15.79
      - at least 11 dB
      - rf
    * - Noise figure at 2.44 GHz after trim, in the package
-     - 1.69
-     - 2.43
-     - 3.20
+     - 1.77
+     - 2.53
+     - 3.30
      - at most 4.5 dB
      - rf
    * - S11, worst from 2.40 to 2.48 GHz, after trim, in the package
-     - -22.8
-     - -19.8
-     - -16.4
+     - -22.9
+     - -19.3
+     - -16.0
      - at most -8 dB
      - rf
    * - Least mu-factor in the package, 100 MHz to 20 GHz, codes 0 and 15
@@ -266,7 +266,7 @@ The table below gives each figure's minimum, typical and maximum over the five s
      - at least 1
      - package
 
-Units are dB unless a row names another. The gain error after trim was also run on 30 fixed mismatch samples of the trim DAC at tt, where it spans -0.12 to +0.16 dB.
+Units are dB unless a row names another. The gain error after trim was also run on 30 fixed mismatch samples of the trim DAC at tt, where it spans -0.13 to +0.15 dB.
 
 6. Production trim
 ==================
@@ -275,10 +275,10 @@ The tester measures S21 with a 2.44 GHz tone at 25 C and 1.80 V at codes 1 and 1
 
 ::
 
-   python3 -m komet_lna.trim 1=13.28 12=16.33
+   python3 -m komet_lna.trim 1=13.16 12=16.21
    code = 5
 
-The shape and G* (15.08 dB) are generated from the Python model of Section 10 at tt, 25 C and 1.80 V into komet_lna/typical_gain.py, which sign-off holds equal to a fresh build. The trim reaches -2.57 dB at code 0 and +1.51 dB at code 15 from code 5. It refuses, with exit code 2, a missing, non-finite or non-ASCII reading, a reading outside -10 to 40 dB, a step between the two codes outside 0.5 to 2 times the stored step, and a part whose predicted gain at the chosen code misses G* by more than 0.50 dB. The codes that the trim returns at the sign-off corners are listed below, from the runs of tools/plots.py (`make plots`) on the transistors with the drawn leaves extracted. They equal the codes of the CI run.
+The shape and G* (14.97 dB) are generated from the Python model of Section 10 at tt, 25 C and 1.80 V into komet_lna/typical_gain.py, which sign-off holds equal to a fresh build. The trim reaches -2.57 dB at code 0 and +1.51 dB at code 15 from code 5. It refuses, with exit code 2, a missing, non-finite or non-ASCII reading, a reading outside -10 to 40 dB, a step between the two codes outside 0.5 to 2 times the stored step, and a part whose predicted gain at the chosen code misses G* by more than 0.50 dB. The codes that the trim returns at the sign-off corners are listed below, from the runs of tools/plots.py (`make plots`) on the transistors with the drawn leaves extracted. They equal the codes of the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -290,35 +290,35 @@ The shape and G* (15.08 dB) are generated from the Python model of Section 10 at
      - S21 after trim (dB)
      - S21 at code 5 (dB)
    * - tt
-     - 13.28
-     - 16.33
+     - 13.16
+     - 16.21
      - 5
-     - 15.07
-     - 15.07
+     - 14.95
+     - 14.95
    * - ss_cold
-     - 13.74
-     - 16.88
+     - 13.67
+     - 16.77
      - 4
-     - 15.94
-     - 16.27
+     - 15.86
+     - 16.18
    * - ss_hot
-     - 13.74
-     - 16.88
+     - 13.67
+     - 16.77
      - 4
-     - 14.46
-     - 14.80
+     - 14.36
+     - 14.70
    * - ff_cold
-     - 12.41
-     - 15.44
+     - 12.24
+     - 15.30
      - 9
-     - 15.82
-     - 15.01
+     - 15.69
+     - 14.87
    * - ff_hot
-     - 12.41
-     - 15.44
+     - 12.24
+     - 15.30
      - 9
-     - 14.92
-     - 14.11
+     - 14.78
+     - 13.96
 
 7. Wake-up
 ==========
@@ -350,10 +350,10 @@ The gate bias of the input device is set through Rb (12.9 kohm) and settles with
      - 1.06
    * - ff_hot
      - 0
-     - 0.47
+     - 0.46
      - 1.07
 
-During a 10 us ramp the gate follows the bias through Rb, so with 22 pF the part is awake when the ramp ends, and with 47 pF it needs at most 0.47 us more. A faster ramp was not simulated. The gate then settles with the time constant of Rb and the coupling capacitor, 0.28 us with 22 pF and 0.61 us with 47 pF. The tester's wait of 10 time constants after a code change is longer than the 1.40 us that a step from code 5 to 12 takes at any corner.
+During a 10 us ramp the gate follows the bias through Rb, so with 22 pF the part is awake when the ramp ends, and with 47 pF it needs at most 0.46 us more. A faster ramp was not simulated. The gate then settles with the time constant of Rb and the coupling capacitor, 0.28 us with 22 pF and 0.61 us with 47 pF. The tester's wait of 10 time constants after a code change is longer than the 1.40 us that a step from code 5 to 12 takes at any corner.
 
 8. Figures beyond the specification
 ===================================
@@ -367,16 +367,16 @@ The figures below are printed rows of the sign-off at tt and code 5, from the tr
      - Typical
      - Bench
    * - Output match S22, worst from 2.40 to 2.48 GHz
-     - -6.9 dB
+     - -6.8 dB
      - ports
    * - Reverse isolation S12 at 2.44 GHz
-     - -52.2 dB
+     - -52.3 dB
      - ports
    * - Input 1 dB compression point at 2.44 GHz, available power
-     - -17.6 dBm
+     - -17.5 dBm
      - linearity
    * - Input third-order intercept, tones at 2.44 and 2.46 GHz
-     - -6.5 dBm
+     - -6.4 dBm
      - linearity
 
 The follower's output is only loosely matched to 50 ohm, because its 1/gm and the 5 pF coupling capacitor are sized for gain into the mixer and not for S22. The intercept is fitted to tones of -45, -40 and -35 dBm, where the third-order products rise with a slope of 3.03. Compression is read on a single-tone sweep from -40 to -12 dBm.
@@ -392,7 +392,7 @@ Each plot is made by tools/plots.py (`make plots`) from simulations of the trans
 
 .. figure:: plots/gain_vs_code.png
 
-   Figure 2. S21 at 2.44 GHz against trim code at -40, 25 and 85 C (tt, 1.80 V), transistors and model. The model is within 0.05 dB of the transistors at every code.
+   Figure 2. S21 at 2.44 GHz against trim code at -40, 25 and 85 C (tt, 1.80 V), transistors and model. The model is within 0.08 dB of the transistors at every code.
 
 .. figure:: plots/gain_after_trim.png
 
@@ -424,34 +424,34 @@ The model bench runs at every sign-off corner at the trimmed code, against the s
      - S11 error (dB)
    * - tt
      - 5
-     - 2.471
-     - +0.004
-     - -0.044
-     - +0.25
-   * - ss_cold
-     - 3
-     - 2.097
-     - +0.005
-     - -0.066
-     - +0.21
-   * - ss_hot
-     - 3
-     - 3.377
-     - +0.008
-     - -0.071
+     - 2.560
+     - +0.000
+     - +0.016
      - +0.11
+   * - ss_cold
+     - 4
+     - 2.099
+     - +0.001
+     - +0.008
+     - +0.13
+   * - ss_hot
+     - 4
+     - 3.339
+     - +0.002
+     - +0.007
+     - +0.04
    * - ff_cold
      - 9
-     - 1.711
-     - +0.002
-     - -0.020
-     - -0.03
+     - 1.787
+     - -0.001
+     - +0.028
+     - +0.20
    * - ff_hot
      - 9
-     - 2.623
-     - +0.003
-     - -0.024
-     - +0.40
+     - 2.715
+     - -0.001
+     - +0.026
+     - +0.25
 
 The model has no supply node. Nearly all of its S21 and S11 error is the coupling of the buffer's current into the tank's return through the 1 ohm supply feed of the benches, which the cascade leaves out. Gain, S11 and NF against code at -40, 25 and 85 C on each corner's process and supply are recorded in doc/records/model_against_code.csv, made by `make records` (about 3 minutes on 8 cores).
 
@@ -460,7 +460,7 @@ The model has no supply node. Nearly all of its S21 and S11 error is the couplin
 
 The figures of this datasheet come from one run of `bash .ci/run` in a fresh clone with an empty HOME, which builds the layouts and the generated files and runs `signoff run` on every configuration in signoff/. The run is named below with its verdicts.
 
-The run was made on commit 5fde682 and took 51 minutes on 8 cores, over the 30 minutes aimed at, because the decoupling's 635 MOS instances nearly double the cost of every power-up tone run. Its results are listed below.
+The run was made on commit 8ec3293 and took 5 min 16 s on 8 cores, with the configurations side by side and the macro's leaves simulated with their parallel fingers merged (design notes, Section 13). Its results are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -470,21 +470,21 @@ The run was made on commit 5fde682 and took 51 minutes on 8 cores, over the 30 m
      - Checks
    * - (tests)
      - passed
-     - 345 pytest cases
+     - 382 pytest cases
    * - signoff/komet_lna.toml
-     - SIGNOFF FAIL, faults 1 of 2
-     - rebuilt 2 of 2, spec 21 of 21 at the five corners and 30 mismatch samples; the pad fault was not caught because the trim refused the faulty part at ff_cold and ff_hot, which commit 5b31b25 mends (Section 10)
+     - SIGNOFF PASS
+     - lock 2 of 2, rebuilt 2 of 2, spec 21 of 21 at the five corners and 30 mismatch samples, faults 2 of 2
    * - signoff/komet_lna_crossings.toml
      - SIGNOFF PASS
      - spec at ss with res and cap low, -40 and 85 C
-   * - signoff/lna_amp.toml, lna_buffer.toml, lna_trim_dac.toml, lna_esd_diodes.toml, lna_esd_clamp.toml, lna_decap.toml
+   * - signoff/lna_amp.toml
+     - SIGNOFF PASS
+     - DRC, LVS and the row on the block alone, extracted, five corners, faults 1 of 1
+   * - signoff/lna_buffer.toml, lna_trim_dac.toml, lna_esd_diodes.toml, lna_esd_clamp.toml, lna_decap.toml
      - SIGNOFF PASS
      - DRC, LVS and the rows on the block alone, extracted, five corners
    * - signoff/lna_core.toml
-     - SIGNOFF PASS
-     - DRC, LVS, the S21 row, faults 2 of 2
-   * - tools/core_vias.py
-     - passed
-     - 20 via4 onto the decoupling's VSS rail (at least 18), 504 via3 onto the clamp's VSS sheet (at least 160)
+     - SIGNOFF OPEN
+     - LVS, the S21 row, faults 2 of 2; Magic's DRC crashed (signoff/pending, lna_core:drc, a fault of Magic's own)
 
-The planted faults were caught as follows: the clamp's gate strapped to VSS in the esd bench, a via left out of the core's IBUF route by the core's LVS, and the via4 onto the decoupling's VSS rail left out by tools/core_vias.py, because Magic's extraction joins the two VSS nets through the substrate and LVS passes it. With the model bench modelling a refused part at its nearest code, the pad model written as 1.61 pF moved the model's S11 to -5.7 dB at ff_cold (`signoff sim` of the model bench on a patched copy). The items still open are the RFIN protection at 2 kV HBM (Section 4), the decoupling's VSS path that signoff cannot judge, and the modes, listed in signoff/pending.
+The planted faults were caught as follows: the clamp's gate strapped to VSS by the esd bench, the pad model written as 1.61 pF by the model's S11 row, a via left out of the core's IBUF route and the via4 onto the decoupling's VSS rail left out by the core's LVS, and the amplifier's Cb strap stopped short of its VSS bar by the amplifier's LVS. The last two are seen because the leaves stand on isosub islands, which keep Magic's extraction from joining two grounds through the substrate. The items still open are the RFIN protection at 2 kV HBM (Section 4), the crash of Magic's DRC of the core, and the modes, listed in signoff/pending.

@@ -723,7 +723,7 @@ The metal of L3 is the sum of the cut resistances of via3, via2, via1 and mcon o
 
 The esd_rfin bench now adds to the simulated clamp path, for each junction, a 0.6 V knee and 1.33 A through the licon cuts on both sides of the junction and the metal above. The counts are parameters of the deck (benches/esd_rfin.sp). Spreading in the well and the substrate is still left out, so the figure remains a lower bound. With the former layout counted the same way (the rings included, metal left out) the junctions read 7.53 V (pfet) and 9.80 V (nfet), against 5.07 V and 2.01 V printed before. Adding the single ring's 1.85 ohm of n+ contacts alone raises the bound of attempt 2 in Section 7.1 by 2.5 V, above the limit.
 
-The estimates below come from the esd_rfin bench run alone at each corner (`signoff sim signoff/komet_lna.toml esd_rfin --corner C`, leaves extracted, tree of commit 0f19fa6).
+The estimates below come from the esd_rfin bench in the CI run of commit 8ec3293 (leaves extracted, parallel fingers merged in all but the clamp, Section 13). The run of commit 0f19fa6 on Magic's finger-by-finger netlists read the same at every corner within 0.01 V but ff_cold, where it read a clamp path of 33.2 V (39.5 V on M1); the cause of that one difference was not looked into.
 
 .. list-table::
    :header-rows: 1
@@ -734,7 +734,7 @@ The estimates below come from the esd_rfin bench run alone at each corner (`sign
      - nfet junction, estimate (V)
      - M1 gate-source, positive pulse to VSS, estimate (V)
    * - tt
-     - 6.81
+     - 6.80
      - 6.32
      - 5.75
      - 13.1
@@ -749,10 +749,10 @@ The estimates below come from the esd_rfin bench run alone at each corner (`sign
      - 5.75
      - 13.1
    * - ff_cold
-     - 33.2
+     - 27.9
      - 6.32
      - 5.75
-     - 39.5
+     - 34.2
    * - ff_hot
      - 8.90
      - 6.32
@@ -761,7 +761,7 @@ The estimates below come from the esd_rfin bench run alone at each corner (`sign
 
 The negative pulse to VDD puts 5.75 V on M1. The item stays open in signoff/pending (rfin_esd).
 
-M1 is not the only thin oxide that the pulse reaches. The decoupling puts 5182 um2 of 4.1 nm gate oxide (lna_decap, Section 10.1) directly across VDD and VSS, so during a positive RFIN pulse it sees the whole clamp path's voltage of the table, 5.83 to 33.2 V, against the same 4.15 V oxide limit, and during a pulse into VDD it sees the clamp's own VDD peak (2.96 V at ss_hot in the esd bench). The rfin_esd row names both.
+M1 is not the only thin oxide that the pulse reaches. The decoupling puts 5182 um2 of 4.1 nm gate oxide (lna_decap, Section 10.1) directly across VDD and VSS, so during a positive RFIN pulse it sees the whole clamp path's voltage of the table, 5.83 to 27.9 V, against the same 4.15 V oxide limit, and during a pulse into VDD it sees the clamp's own VDD peak (2.96 V at ss_hot in the esd bench). The rfin_esd row names both.
 
 The ff_cold figure is the kit's MOS card far outside its range, not the layout. The esd_rfin bench at ff_cold (`signoff sim signoff/komet_lna.toml esd_rfin --corner ff_cold`, tree of commit 9980dde, with the clamp merged too, Section 13.3) read a clamp path of 27.6 V, and 27.9 V with the clamp's fingers kept (tree of commit 07ce28c). A scratch copy of the first deck that saved the clamp's nodes showed why: VDD rose to 26.9 V at 15 ns, 5 ns after the edge, with the shunt's gate at 23.5 V, then settled to 6.0 V at 80 to 110 ns. A DC sweep of the shunt alone (nfet_01v8, w 640 um, l 0.15 um, 64 fingers, gate on drain, outside the project) gives the reason. Its current tops out near 1.0 A at ff -40 C (1.008 A at 8 V, 0.97 A at 16 V, 1.09 A at 30 V as one instance; 0.955, 0.970 and 1.086 A as 64 instances of 10 um), against 1.31 A at ff 25 C, 1.64 A at ff 85 C, 2.5 A at tt 25 C and 3.2 A at ss 85 C. Below 2 V the ff card is the strongest, as it should be; above about 4 V it falls under the tt and ss cards. At ff_cold the shunt cannot carry 1.33 A at any voltage under 30 V, so the pulse charges the decoupling until the rest of the macro takes the difference. The kit's cards are fitted to 1.8 V and hold no snapback, so none of these figures is a prediction at 1.33 A. The row stays printed as the model gives it.
 
@@ -1189,3 +1189,43 @@ The trim row's 30 fixed mismatch samples at tt were run once on each netlist, on
      - 4 to 5
 
 The spreads before trim agree within what 30 samples can tell (a sigma from 30 samples is uncertain by about 13%), and the draws are not paired, because the two netlists hold different instances. The finger-by-finger parts read about 0.12 dB over G*, which comes from the merged netlist, so they trim to lower codes and their errors sit lower. Both are inside the 1.0 dB limit.
+
+13.6 Sign-off time
+------------------
+
+The CI run of commit 8ec3293 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores, nothing else running) took 5 min 16 s, tests and layouts included, against 64 minutes and a time-out for commit 3d78b84. The configurations run side by side; the seconds of each configuration's checks, from its report, are below. The slowest single bench run was the rf bench at ff_cold, about 57 s from its first file to its last (the rf runs of both macro configurations took 51 to 57 s each, the tran and linearity runs at tt about 51 s), under a third of signoff's 30-minute time-out. The esd_rfin runs, which with the clamp merged had not finished after 18 minutes, take about 18 s each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Verdict
+     - Seconds of its checks
+   * - signoff/komet_lna.toml
+     - SIGNOFF PASS
+     - 213 (spec 175, faults 38)
+   * - signoff/komet_lna_crossings.toml
+     - SIGNOFF PASS
+     - 86
+   * - signoff/lna_core.toml
+     - SIGNOFF OPEN (Magic's DRC crashed, Section 13.4)
+     - 172 (DRC 48, LVS 29, extraction 27, spec 41, faults 27)
+   * - signoff/lna_decap.toml
+     - SIGNOFF PASS
+     - 96
+   * - signoff/lna_amp.toml
+     - SIGNOFF PASS
+     - 56
+   * - signoff/lna_trim_dac.toml
+     - SIGNOFF PASS
+     - 44
+   * - signoff/lna_esd_clamp.toml
+     - SIGNOFF PASS
+     - 37
+   * - signoff/lna_buffer.toml
+     - SIGNOFF PASS
+     - 29
+   * - signoff/lna_esd_diodes.toml
+     - SIGNOFF PASS
+     - 25
+

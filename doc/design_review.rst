@@ -282,7 +282,7 @@ A review of the drawn macro with its package and repairs measured the GDS (cut c
      - serious
      - fixed
      - `make merged` (komet_lna/merge.py) writes each leaf's extraction with parallel fingers merged into build/merged/, 151 MOS instances with W, AD, AS, PD and PS summed and nf the finger count, never m, and the clamp's 74 fingers kept because their body networks carry the ESD current; benches/macro.toml names them as the leaves' extracted netlists. The leaves' own configurations keep Magic's netlists. `make compare` holds the merged against the finger-by-finger netlists at tt and ss_hot; every difference over its bound has a stated cause (design notes, Section 13).
-     - CI_TIMES_S1
+     - `bash .ci/run` in a fresh clone with an empty HOME: 5 min 16 s for commit 8ec3293, slowest bench run about 57 s (design notes, Section 13.6); `make compare` (design notes, Sections 13.2 and 13.3); tests/test_merge.py
    * - S2
      - The pending row decap_vss_path said that LVS cannot see the decoupling's VSS return, while `signoff help drawn` (Traps) gives 81/53 over one of two grounds that both tap the substrate as the remedy; the amplifier's Cb, which Magic had also joined through the substrate, had no such guard.
      - moderate

@@ -19,46 +19,46 @@ komet-lna is the 2.44 GHz receive low-noise amplifier of a SKY130 wireless micro
 
 ## 1. Results
 
-The table below gives the worst figure over the five sign-off corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) from `signoff run signoff/komet_lna.toml` in a run of `bash .ci/run` in a fresh clone of commit 5fde682, where every row passed (the one failed item of that run, the pad fault that the trim's stricter refusal turned into a refused part at ff, was mended in 5b31b25, which changes no circuit). Every figure is simulated with the six leaves extracted from their drawn layouts (Magic, capacitance only) and the core's extracted inter-block wiring, beside the parts that are not drawn: the pad model, the lumped inductors, M1's gate resistance and the series resistance of the clamp's rails and of the decoupling, all computed from the layout. Rows marked model come from the Python model, built from block runs of the same extracted leaves. The package rows use the package model of Section 2, the other rows feed VDD through 1 ohm.
+The table below gives the worst figure over the five sign-off corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) from `signoff run signoff/komet_lna.toml` in a run of `bash .ci/run` in a fresh clone of commit 8ec3293 with an empty HOME, where every row passed. The whole run took 5 min 16 s on 8 cores. Every figure is simulated with the six leaves extracted from their drawn layouts (Magic, capacitance only) and the core's extracted wiring, beside the parts that are not drawn: the pad model, the lumped inductors, M1's gate resistance and the series resistance of the clamp's rails and of the decoupling, all computed from the layout. The leaves' parallel fingers are merged into banks, all but the clamp's (`make merged`, doc/design_notes.rst, Section 13, which holds them against Magic's finger-by-finger netlists). Rows marked model come from the Python model, built from block runs of the same extracted leaves. The package rows use the package model of Section 2, the other rows feed VDD through 1 ohm.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Tone gain from power-up, code 5 (tran) | at least 11 dB | 15.03 dB | tt | extracted |
-| Tone gain from power-up, trimmed (rf) | at least 11 dB | 14.41 dB | ss_hot | extracted |
+| Tone gain from power-up, code 5 (tran) | at least 11 dB | 14.91 dB | tt | extracted |
+| Tone gain from power-up, trimmed (rf) | at least 11 dB | 14.31 dB | ss_hot | extracted |
 | Power, typical (tran) | at most 22 mW | 18.33 mW | tt | extracted |
-| S21 at 2.44 GHz after trim (rf) | at least 11 dB | 14.46 dB | ss_hot | extracted |
-| Noise figure at 2.44 GHz (rf) | at most 4.5 dB | 3.24 dB | ss_hot | extracted |
-| S11, 2.40 to 2.48 GHz (rf) | at most -8 dB | -17.0 dB | ss_hot | extracted |
-| S11, stretch (rf) | at most -12 dB | -17.0 dB | ss_hot | extracted |
-| NF penalty of the junctions, stretch (rf) | at most 0.3 dB | 0.003 dB | ff_hot | extracted |
+| S21 at 2.44 GHz after trim (rf) | at least 11 dB | 14.36 dB | ss_hot | extracted |
+| Noise figure at 2.44 GHz (rf) | at most 4.5 dB | 3.34 dB | ss_hot | extracted |
+| S11, 2.40 to 2.48 GHz (rf) | at most -8 dB | -16.6 dB | ss_hot | extracted |
+| S11, stretch (rf) | at most -12 dB | -16.6 dB | ss_hot | extracted |
+| NF penalty of the junctions, stretch (rf) | at most 0.3 dB | 0.005 dB | ff_hot | extracted |
 | Least mu, 10 MHz to 20 GHz, codes 0 and 15 (stab) | at least 1 | 1.0002 | ff_cold | extracted |
-| Gain after trim less typical (trim) | within 1.0 dB | +0.34 dB | ff_hot | extracted |
-| Same, 30 mismatch samples at tt (trim) | within 1.0 dB | -0.12 to +0.16 dB | tt | extracted |
-| Gain at code 5 less typical, before trim (trim) | printed | -0.80 to +0.45 dB | | extracted |
+| Gain after trim less typical (trim) | within 1.0 dB | +0.32 dB | ff_hot | extracted |
+| Same, 30 mismatch samples at tt (trim) | within 1.0 dB | -0.13 to +0.15 dB | tt | extracted |
+| Gain at code 5 less typical, before trim (trim) | printed | -0.83 to +0.48 dB | | extracted |
 | VDD peak, 0.5 A into unpowered VDD (esd) | at most 3.3 V | 2.95 V | ss_hot | extracted |
 | Clamp leakage at 1.98 V, 85 C (powerup) | at most 10 uA | 0.008 uA | ff | extracted |
 | Clamp peak current in a 10 us ramp (powerup) | printed | 0.001 mA | | extracted |
-| M1 gate-source, 2 kV HBM into RFIN, stretch (esd_rfin) | at most 4.15 V | 37.0 V (12.2 V at ss_cold) | ff_cold | estimate |
+| M1 gate-source, 2 kV HBM into RFIN, stretch (esd_rfin) | at most 4.15 V | 34.2 V (12.2 V at ss_cold) | ff_cold | estimate |
 | Model NF less transistor NF (model) | within 0.3 dB | +0.002 dB | ss_hot | model, extracted |
 | Least mu in the package, 100 MHz to 20 GHz, codes 0 and 15 (package, project row) | at least 1 | 1.015 | ff_cold | extracted |
-| S21 after trim in the package (rf, project row) | at least 11 dB | 14.39 dB | ss_hot | extracted |
-| NF in the package (rf, project row) | at most 4.5 dB | 3.20 dB | ss_hot | extracted |
-| S11 in the package (rf, project row) | at most -8 dB | -16.4 dB | ss_hot | extracted |
-| Model S21 less transistor S21 (model, project row) | within 0.3 dB | +0.026 dB | ff_cold | model, extracted |
-| Model S11 less transistor S11 (model, project row) | within 1.0 dB | +0.29 dB | ff_hot | model, extracted |
-| Model S21 after trim (model, project row) | at least 11 dB | 14.46 dB | ss_hot | model |
-| Model NF after trim (model, project row) | at most 4.5 dB | 3.24 dB | ss_hot | model |
-| Model S11 after trim (model, project row) | at most -8 dB | -17.0 dB | ss_hot | model |
+| S21 after trim in the package (rf, project row) | at least 11 dB | 14.30 dB | ss_hot | extracted |
+| NF in the package (rf, project row) | at most 4.5 dB | 3.30 dB | ss_hot | extracted |
+| S11 in the package (rf, project row) | at most -8 dB | -16.0 dB | ss_hot | extracted |
+| Model S21 less transistor S21 (model, project row) | within 0.3 dB | +0.028 dB | ff_cold | model, extracted |
+| Model S11 less transistor S11 (model, project row) | within 1.0 dB | +0.25 dB | ff_hot | model, extracted |
+| Model S21 after trim (model, project row) | at least 11 dB | 14.37 dB | ss_hot | model |
+| Model NF after trim (model, project row) | at most 4.5 dB | 3.34 dB | ss_hot | model |
+| Model S11 after trim (model, project row) | at most -8 dB | -16.6 dB | ss_hot | model |
 
-The RFIN figure is an estimate, not a simulation of the junctions, because the kit's models give no junction voltage at an ampere (doc/design_notes.rst, Sections 7 and 11). It counts the contacts on both sides of each junction and the metal, misses the oxide limit and stays open in signoff/pending.
+The RFIN figure is an estimate, not a simulation of the junctions, because the kit's models give no junction voltage at an ampere (doc/design_notes.rst, Sections 7 and 11). It counts the contacts on both sides of each junction and the metal, misses the oxide limit and stays open in signoff/pending, which also names the decoupling's thin oxide across the clamp path (5.8 to 27.9 V).
 
-The same run prints the datasheet's figures beyond the specification, at tt and code 5: S22 -6.8 dB, S12 -52.2 dB, input P1dB -17.6 dBm and IIP3 -6.5 dBm, and at every corner the supply current settles within 0.47 us of the end of a 10 us ramp (47 pF block) and within 1.40 us of a trim code step. The datasheet is doc/datasheet.rst, with its plots in doc/plots/ and the model's gain, S11 and NF against code at three temperatures in doc/records/.
+The same run prints the datasheet's figures beyond the specification, at tt and code 5: S22 -6.8 dB, S12 -52.3 dB, input P1dB -17.5 dBm and IIP3 -6.4 dBm, and at every corner the supply current settles within 0.46 us of the end of a 10 us ramp (47 pF block) and within 1.40 us of a trim code step. The datasheet is doc/datasheet.rst, with its plots in doc/plots/ and the model's gain, S11 and NF against code at three temperatures in doc/records/.
 
-Each drawn block has its own configuration, with zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and one row on the block alone, simulated on its extraction at the five corners.
+Each drawn block has its own configuration, with zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and one row on the block alone, simulated on its extraction at the five corners, all from the same CI run. The core's Magic DRC crashed in that run, as it does in about half of all runs, inside Magic (a 'tool:' row in signoff/pending, doc/design_notes.rst, Section 13.4); the core's configuration therefore ended SIGNOFF OPEN, with its LVS, S21 row and faults passed.
 
 | Configuration | Row | Limit | Worst | Where |
 |---|---|---|---|---|
-| signoff/lna_amp.toml | gain from the source's EMF to DRAIN | at least 10.3 dB | 12.31 dB | ff_hot |
+| signoff/lna_amp.toml | gain from the source's EMF to DRAIN | at least 10.3 dB | 12.06 dB | ff_hot |
 | signoff/lna_buffer.toml | IN to OUT into 50 ohm | at least -5.0 dB | -4.91 dB | ss_hot |
 | signoff/lna_trim_dac.toml | least ICORE step | at least 10 uA | 19.85 uA | ss_cold |
 | signoff/lna_esd_diodes.toml | junction capacitance at 0.85 V | at most 150 fF | 143.0 fF | ss_hot |
@@ -88,7 +88,7 @@ The macro is cells/komet_lna.sp (subckt komet_lna).
 After power-up or a code change the gate settles with the time constant of its 12.9 kohm bias resistor and the coupling capacitor, and the supply current settles within 1.40 us of a code step with 22 pF (doc/datasheet.rst, Section 7). The production trim is in komet_lna/trim.py. The tester reads S21 at 2.44 GHz, 25 C and 1.80 V at codes 1 and 12, and the procedure returns the code:
 
 ```
-python3 -m komet_lna.trim 1=13.28 12=16.33
+python3 -m komet_lna.trim 1=13.16 12=16.21
 ```
 
 It refuses, with exit code 2, a missing or garbled reading, a step between the two codes outside 0.5 to 2 times the typical one, and a part whose predicted gain at the chosen code misses the target by more than 0.50 dB.
@@ -118,7 +118,7 @@ python3 -m pip install -r requirements.txt && python3 -m pytest -q
 make signoff
 ```
 
-`make signoff` builds the layouts into build/ first (`make layout`). `bash .ci/run` does all of it, as CI does, with the configurations run side by side and `python3 tools/core_vias.py` after the layouts. It took 51 minutes on 8 cores in the run of the results table, over the 30 minutes aimed at, because the decoupling's 635 MOS instances nearly double the cost of every power-up tone run. One bench at one corner runs with `make sim BENCH=rf CORNER=ss_hot`. Other targets are listed below.
+`make signoff` builds the layouts and the merged netlists into build/ first (`make layout merged`). `bash .ci/run` does all of it, as CI does, with the configurations run side by side. It took 5 min 16 s on 8 cores in the run of the results table; the slowest single bench run was the rf bench at ff_cold, about one minute. One bench at one corner runs with `make sim BENCH=rf CORNER=ss_hot`. Other targets are listed below.
 
 | Target | Does |
 |---|---|
