@@ -460,7 +460,7 @@ The model has no supply node. Nearly all of its S21 and S11 error is the couplin
 
 The figures of this datasheet come from one run of `bash .ci/run` in a fresh clone with an empty HOME, which builds the layouts and the generated files and runs `signoff run` on every configuration in signoff/. The run is named below with its verdicts.
 
-The run was made on commit 8ec3293 and took 5 min 16 s on 8 cores, with the configurations side by side and the macro's leaves simulated with their parallel fingers merged (design notes, Section 13). Its results are listed below.
+The run was made on commit 8ec3293 and took 5 min 16 s on 8 cores, with the configurations side by side and the macro's leaves simulated with their parallel fingers merged (design notes, Section 13). Its results are listed below. A second run, of commit 51a6835, which changed documents, plots and records only, took 4 min 52 s and ended SIGNOFF PASS in every configuration, the core's included.
 
 .. list-table::
    :header-rows: 1

@@ -282,7 +282,7 @@ A review of the drawn macro with its package and repairs measured the GDS (cut c
      - serious
      - fixed
      - `make merged` (komet_lna/merge.py) writes each leaf's extraction with parallel fingers merged into build/merged/, 151 MOS instances with W, AD, AS, PD and PS summed and nf the finger count, never m, and the clamp's 74 fingers kept because their body networks carry the ESD current; benches/macro.toml names them as the leaves' extracted netlists. The leaves' own configurations keep Magic's netlists. `make compare` holds the merged against the finger-by-finger netlists at tt and ss_hot; every difference over its bound has a stated cause (design notes, Section 13).
-     - `bash .ci/run` in a fresh clone with an empty HOME: 5 min 16 s for commit 8ec3293, slowest bench run about 57 s (design notes, Section 13.6); `make compare` (design notes, Sections 13.2 and 13.3); tests/test_merge.py
+     - `bash .ci/run` in a fresh clone with an empty HOME: 5 min 16 s for commit 8ec3293 and 4 min 52 s for commit 51a6835, slowest bench run about 57 s (design notes, Section 13.6); `make compare` (design notes, Sections 13.2 and 13.3); tests/test_merge.py
    * - S2
      - The pending row decap_vss_path said that LVS cannot see the decoupling's VSS return, while `signoff help drawn` (Traps) gives 81/53 over one of two grounds that both tap the substrate as the remedy; the amplifier's Cb, which Magic had also joined through the substrate, had no such guard.
      - moderate
@@ -293,7 +293,7 @@ A review of the drawn macro with its package and repairs measured the GDS (cut c
      - Magic's DRC of the core exited with -11 after 69 warnings "Cell flat_layout boundary was redefined", while the same check passed alone.
      - serious
      - open, 'tool:' row
-     - The 27 boundary shapes (235/4) were the generator cells' FIXED_BBOX properties, and are no longer written (layout/lna_amp.tcl, lna_buffer, lna_decap, lna_esd_clamp and lna_trim_dac remove them before `gds write`); the warnings are gone, but the crash is not. Core dumps of the crashing runs show it in Magic's drcTile: at the decoupling's VSS rail edge, x 253.12 um, the capm.11 rule reads the met3.3d wide-spacing rule's one-entry rectangle list with its own trigger's ten-entry count, and searches a rectangle made from memory past the list. It is Magic's, with a legal layout, and it struck 6 of 11 runs of the same GDS; every run that finished was clean.
+     - The 27 boundary shapes (235/4) were the generator cells' FIXED_BBOX properties, and are no longer written (layout/lna_amp.tcl, lna_buffer, lna_decap, lna_esd_clamp and lna_trim_dac remove them before `gds write`); the warnings are gone, but the crash is not. Core dumps of the crashing runs show it in Magic's drcTile: at the decoupling's VSS rail edge, x 253.12 um, the capm.11 rule reads the met3.3d wide-spacing rule's one-entry rectangle list with its own trigger's ten-entry count, and searches a rectangle made from memory past the list. It is Magic's, with a legal layout, and it struck 9 of 17 runs of the same GDS, 2 of them in the 3 CI runs; every run that finished was clean.
      - signoff/pending row lna_core:drc, starting 'tool:'; design notes, Section 13.4
    * - S4
      - The core's terms of the decoupling's series resistance added to 0.179 ohm, not the 0.16 ohm written, so rw_decap should have been 0.65 ohm, with one column of 20 via4 at x 251.6 as the largest term.

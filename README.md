@@ -19,7 +19,7 @@ komet-lna is the 2.44 GHz receive low-noise amplifier of a SKY130 wireless micro
 
 ## 1. Results
 
-The table below gives the worst figure over the five sign-off corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) from `signoff run signoff/komet_lna.toml` in a run of `bash .ci/run` in a fresh clone of commit 8ec3293 with an empty HOME, where every row passed. The whole run took 5 min 16 s on 8 cores. Every figure is simulated with the six leaves extracted from their drawn layouts (Magic, capacitance only) and the core's extracted wiring, beside the parts that are not drawn: the pad model, the lumped inductors, M1's gate resistance and the series resistance of the clamp's rails and of the decoupling, all computed from the layout. The leaves' parallel fingers are merged into banks, all but the clamp's (`make merged`, doc/design_notes.rst, Section 13, which holds them against Magic's finger-by-finger netlists). Rows marked model come from the Python model, built from block runs of the same extracted leaves. The package rows use the package model of Section 2, the other rows feed VDD through 1 ohm.
+The table below gives the worst figure over the five sign-off corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) from `signoff run signoff/komet_lna.toml` in a run of `bash .ci/run` in a fresh clone of commit 8ec3293 with an empty HOME, where every row passed. The whole run took 5 min 16 s on 8 cores, and a second CI run, of commit 51a6835, which changed documents only, took 4 min 52 s with every configuration at SIGNOFF PASS. Every figure is simulated with the six leaves extracted from their drawn layouts (Magic, capacitance only) and the core's extracted wiring, beside the parts that are not drawn: the pad model, the lumped inductors, M1's gate resistance and the series resistance of the clamp's rails and of the decoupling, all computed from the layout. The leaves' parallel fingers are merged into banks, all but the clamp's (`make merged`, doc/design_notes.rst, Section 13, which holds them against Magic's finger-by-finger netlists). Rows marked model come from the Python model, built from block runs of the same extracted leaves. The package rows use the package model of Section 2, the other rows feed VDD through 1 ohm.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ The RFIN figure is an estimate, not a simulation of the junctions, because the k
 
 The same run prints the datasheet's figures beyond the specification, at tt and code 5: S22 -6.8 dB, S12 -52.3 dB, input P1dB -17.5 dBm and IIP3 -6.4 dBm, and at every corner the supply current settles within 0.46 us of the end of a 10 us ramp (47 pF block) and within 1.40 us of a trim code step. The datasheet is doc/datasheet.rst, with its plots in doc/plots/ and the model's gain, S11 and NF against code at three temperatures in doc/records/.
 
-Each drawn block has its own configuration, with zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and one row on the block alone, simulated on its extraction at the five corners, all from the same CI run. The core's Magic DRC crashed in that run, as it does in about half of all runs, inside Magic (a 'tool:' row in signoff/pending, doc/design_notes.rst, Section 13.4); the core's configuration therefore ended SIGNOFF OPEN, with its LVS, S21 row and faults passed.
+Each drawn block has its own configuration, with zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and one row on the block alone, simulated on its extraction at the five corners, all from the same CI run. The core's Magic DRC crashed in the first of those runs, as it did in 9 of 17 runs of the same GDS, inside Magic (a 'tool:' row in signoff/pending, doc/design_notes.rst, Section 13.4); the core's configuration therefore ended SIGNOFF OPEN there, with its LVS, S21 row and faults passed, and SIGNOFF PASS in the second run.
 
 | Configuration | Row | Limit | Worst | Where |
 |---|---|---|---|---|
