@@ -1158,7 +1158,7 @@ Two terms of the kit's MOS cards depend on the instance and not on the device, s
 
 - The clamp. A run of esd_rfin at tt (1.33 A into VDD for 100 ns) with all six leaves merged had not finished after 18 minutes in the CI run of commit 19a8b34, which was then stopped, while the same deck took 28 s with Magic's finger-by-finger netlists, 2.2 s with the merged ones on the scratch kit with rbodymod = 0, and 2.9 s with the merged ones but the clamp's 74 fingers kept (a scratch copy of the deck, one thread each, outside the project). The last two read a clamp path of 6.811 and 6.805 V, the finger-by-finger netlists 6.805 V. The shunt's 64 fingers carry the pulse, and with them merged their body current flows through one 50 ohm network instead of 64 in parallel, which the solver follows in very small steps. komet_lna/merge.py therefore keeps the clamp finger by finger (KEPT), and `signoff sim signoff/komet_lna.toml esd_rfin --corner tt` takes 17 s.
 
-The tone gain and the tester readings follow S21 (merged lower by 0.115 dB at tt). Power moves 0.17 mW at ss_hot with the threshold shift, the mu-factors stay inside their bound, and the VDD peak of the esd bench, where the clamp keeps its fingers, is the same on both. G* was regenerated from the merged netlists (`make typical`, 14.969 dB), so that the trim aims at the typical gain of the netlist that is signed off.
+The tone gain and the tester readings follow S21 (merged lower by 0.115 dB at tt). The tone-gain difference that the issue measured outside the project on commit 3d78b84 was 0.057 dB; the tree has changed since (the isosub islands, the decoupling's via4 and the core's wiring), and 3d78b84 was not run again, so the two figures are not compared here. Power moves 0.17 mW at ss_hot with the threshold shift, the mu-factors stay inside their bound, and the VDD peak of the esd bench, where the clamp keeps its fingers, is the same on both. G* was regenerated from the merged netlists (`make typical`, 14.969 dB), so that the trim aims at the typical gain of the netlist that is signed off.
 
 13.4 Magic's DRC of the core
 ----------------------------
@@ -1228,4 +1228,23 @@ The CI run of commit 8ec3293 (`bash .ci/run` in a fresh clone with an empty HOME
    * - signoff/lna_esd_diodes.toml
      - SIGNOFF PASS
      - 25
+
+13.7 Failures on the way
+------------------------
+
+Each failure met while the sign-off was brought inside its time is listed with its cause and fix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause and fix
+   * - CI timed out after 64 minutes (commit 3d78b84)
+     - 1285 MOS fingers in the six leaves; the macro simulates them merged into banks (Section 13.1).
+   * - esd_rfin at tt, ss_cold and ss_hot had not finished after 18 minutes with all leaves merged
+     - the clamp's 64 shunt fingers shared one 50 ohm body network; the clamp keeps its fingers (Section 13.3).
+   * - Magic's DRC of the core exited with -11 after "boundary was redefined" warnings
+     - the generator cells' FIXED_BBOX shapes caused the warnings and were removed; the crash stayed, and is Magic's own (Section 13.4, 'tool:' row).
+   * - merged figures 0.12 dB under the finger-by-finger ones in S21 at tt
+     - the kit's body network of 50 ohm an instance, stated, not removed (Section 13.3); G* regenerated from the merged netlists.
 
