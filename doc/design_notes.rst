@@ -1156,7 +1156,7 @@ Two terms of the kit's MOS cards depend on the instance and not on the device, s
 - Body resistance. The cards set rbodymod = 1 with rbdb, rbsb, rbpb, rbpd and rbps fixed at 50 ohm an instance, whatever its nf. Magic's netlist puts one such network on each finger, so a bank of N fingers carries 50/N ohm in its body, while the merged bank, like the schematic's single instance, carries 50 ohm. The rf bench's S-parameter and noise decks at tt, run again outside the project on a scratch copy of the kit's models_fet.spice with rbodymod = 0, read the same on both netlists to four digits (S21 15.0689 dB, S11 -21.4420 dB, NF 2.4687 dB), against merged less finger by finger of -0.1158 dB, +0.6297 dB and +0.0906 dB with the kit as it is. The finger-by-finger netlist sits within 0.001 dB of the run without the body network, so the merged one is the pessimistic of the two, by 0.12 dB in S21 and 0.09 dB in NF at tt.
 - Threshold shift. The kit's subcircuit computes delvto from the corner's swx_vth through factors in 1/l, 1/w and 1/(w l) of the instance, so a 2 um finger and a 420 um bank get different shifts. swx_vth is zero at tt and non-zero at ss and ff. The merged bank takes the shift of its whole W, as the schematic's instance (w=420 nf=210 for M1) does. At ss_hot with both parts at code 4 and rbodymod = 0, the merged netlist still reads S21 +0.067 dB, S11 -0.148 dB and NF -0.017 dB from the fingers, with the gate bias 6.3 mV lower, and the same 6.3 mV with the kit as it is. With the kit as it is, the two terms add to -0.091 dB, +0.363 dB and +0.095 dB at code 4.
 
-- The clamp. A run of esd_rfin at tt (1.33 A into VDD for 100 ns) with all six leaves merged had not finished after 18 minutes in the CI run of commit 19a8b34, which was then stopped, while the same deck took 28 s with Magic's finger-by-finger netlists, 2.2 s with the merged ones on the scratch kit with rbodymod = 0, and 2.9 s with the merged ones but the clamp's 74 fingers kept (a scratch copy of the deck, one thread each, outside the project). The last two read a clamp path of 6.811 and 6.805 V, the finger-by-finger netlists 6.805 V. The shunt's 64 fingers carry the pulse, and with them merged their body current flows through one 50 ohm network instead of 64 in parallel, which the solver follows in very small steps. komet_lna/merge.py therefore keeps the clamp finger by finger (KEPT), and `signoff sim signoff/komet_lna.toml esd_rfin --corner tt` takes 17 s.
+- The clamp. A run of esd_rfin at tt (1.33 A into VDD for 100 ns) with all six leaves merged had not finished after 18 minutes in the CI run of commit 19a8b34, which was then stopped, while the same deck took 28 s with Magic's finger-by-finger netlists, 2.2 s with the merged ones on the scratch kit with rbodymod = 0, and 2.9 s with the merged ones but the clamp's 74 fingers kept (a scratch copy of the deck, one thread each, outside the project). The last two read a clamp path of 6.811 and 6.805 V, the finger-by-finger netlists 6.805 V. The shunt's 64 fingers carry the pulse, and with them merged their body current flows through one 50 ohm network instead of 64 in parallel, which the solver follows in very small steps. komet_lna/merge.py therefore keeps the clamp finger by finger (KEPT), and `signoff sim signoff/komet_lna.toml esd_rfin --corner tt` takes 17 s, the leaves' extraction included.
 
 The tone gain and the tester readings follow S21 (merged lower by 0.115 dB at tt). The tone-gain difference that the issue measured outside the project on commit 3d78b84 was 0.057 dB; the tree has changed since (the isosub islands, the decoupling's via4 and the core's wiring), and 3d78b84 was not run again, so the two figures are not compared here. Power moves 0.17 mW at ss_hot with the threshold shift, the mu-factors stay inside their bound, and the VDD peak of the esd bench, where the clamp keeps its fingers, is the same on both. G* was regenerated from the merged netlists (`make typical`, 14.969 dB), so that the trim aims at the typical gain of the netlist that is signed off.
 
@@ -1193,7 +1193,7 @@ The spreads before trim agree within what 30 samples can tell (a sigma from 30 s
 13.6 Sign-off time
 ------------------
 
-The CI run of commit 8ec3293 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores, nothing else running) took 5 min 16 s, tests and layouts included, against 64 minutes and a time-out for commit 3d78b84, and the CI run of commit 51a6835, which changed only documents, plots and records, took 4 min 52 s with every configuration at SIGNOFF PASS, the core's included, because Magic's DRC finished that time. The configurations run side by side; the seconds of each configuration's checks, from its report, are below. The slowest single bench run was the rf bench at ff_cold, about 57 s from its first file to its last (the rf runs of both macro configurations took 51 to 57 s each, the tran and linearity runs at tt about 51 s), under a third of signoff's 30-minute time-out. The esd_rfin runs, which with the clamp merged had not finished after 18 minutes, take about 18 s each.
+The CI run of commit 8ec3293 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores, nothing else running) took 5 min 16 s, tests and layouts included, against 64 minutes and a time-out for commit 3d78b84, and the CI run of commit 51a6835, which changed only documents, plots and records, took 4 min 52 s with every configuration at SIGNOFF PASS, the core's included, because Magic's DRC finished that time. The configurations run side by side; the seconds of each configuration's checks, from its report, are below. The slowest single bench run was the rf bench at ff_cold, about 57 s from its first file to its last (the rf runs of both macro configurations took 51 to 57 s each, the tran and linearity runs at tt about 51 s), and the rf bench at ss_cold, 60 s, in the run of commit 51a6835, under a third of signoff's 30-minute time-out. The esd_rfin runs, which with the clamp merged had not finished after 18 minutes, took 2.5 to 3.4 s each in the run of commit 51a6835.
 
 .. list-table::
    :header-rows: 1
