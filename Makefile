@@ -81,7 +81,7 @@ build/merged/done: $(addprefix build/gds/,$(addsuffix .gds,$(LEAVES))) $(addpref
 	touch $@
 
 # The macro's benches on the merged and on Magic's finger-by-finger netlists,
-# side by side, outside CI (make -j4 compare). The figures and their
+# side by side, outside CI (make -j5 compare). The figures and their
 # differences are recorded in the design notes.
 COMPARE_BENCHES ?= tran rf stab esd package
 COMPARE_CORNERS ?= tt ss_hot
@@ -89,29 +89,26 @@ COMPARE_CORNERS ?= tt ss_hot
 compare: $(foreach netlist,merged full,$(foreach bench,$(COMPARE_BENCHES),build/compare/$(netlist).$(bench).done))
 	$(PYTHON) tools/compare.py build/compare $(COMPARE_BENCHES) --corners $(COMPARE_CORNERS)
 
-build/compare/merged.%.done: merged
+# One configuration's runs of a bench at the compare corners, and their logs:
+# $(1) the netlists' name, $(2) the configuration, $(3) its name in build/signoff.
+define compare_runs
 	@mkdir -p build/compare
 	@for corner in $(COMPARE_CORNERS); do \
-	  signoff sim signoff/komet_lna.toml $* --corner $$corner >build/compare/merged.$*.$$corner.out 2>&1 \
-	    || { echo "compare: $* failed at $$corner on the merged netlists"; exit 1; }; \
-	  folder=build/signoff/komet_lna.sim.$*/spec/$*/$$corner; \
+	  signoff sim $(2) $* --corner $$corner >build/compare/$(1).$*.$$corner.out 2>&1 \
+	    || { echo "compare: $* failed at $$corner on the $(1) netlists"; exit 1; }; \
+	  folder=build/signoff/$(3).sim.$*/spec/$*/$$corner; \
 	  logs=$$(ls $$folder/run.log $$folder/post.log $$folder/command.log 2>/dev/null); \
 	  [ -n "$$logs" ] || { echo "compare: $* at $$corner left no log"; exit 1; }; \
-	  cat $$logs >build/compare/merged.$*.$$corner.log; \
+	  cat $$logs >build/compare/$(1).$*.$$corner.log; \
 	done
 	@touch $@
+endef
+
+build/compare/merged.%.done: merged
+	$(call compare_runs,merged,signoff/komet_lna.toml,komet_lna)
 
 build/compare/full.%.done: layout
-	@mkdir -p build/compare
-	@for corner in $(COMPARE_CORNERS); do \
-	  signoff sim benches/compare.toml $* --corner $$corner >build/compare/full.$*.$$corner.out 2>&1 \
-	    || { echo "compare: $* failed at $$corner on the full netlists"; exit 1; }; \
-	  folder=build/signoff/komet_lna_full.sim.$*/spec/$*/$$corner; \
-	  logs=$$(ls $$folder/run.log $$folder/post.log $$folder/command.log 2>/dev/null); \
-	  [ -n "$$logs" ] || { echo "compare: $* at $$corner left no log"; exit 1; }; \
-	  cat $$logs >build/compare/full.$*.$$corner.log; \
-	done
-	@touch $@
+	$(call compare_runs,full,benches/compare.toml,komet_lna_full)
 
 # ------------------------------------------------------------------------------
 # Generated data
