@@ -16,6 +16,8 @@ rtrim0  vdd     trim0  1k
 rtrim1  0       trim1  1k
 rtrim2  vdd     trim2  1k
 rtrim3  0       trim3  1k
+ren     vdd     en     1k
+rlowg   0       lowgain 1k
 
 * ------------------------------------------------------------------------------
 * 50 ohm source through the 22 pF block, pad, Lg and Rg
@@ -29,7 +31,7 @@ rg      lgout   gate   0.57
 * ------------------------------------------------------------------------------
 * Core with Ls and Ld, RFOUT into 50 ohm
 * ------------------------------------------------------------------------------
-xdut    rfin  gate  source  drain  rfout  iref  trim0  trim1  trim2  trim3  vdd  0  lna_core
+xdut    rfin  gate  source  drain  rfout  iref  trim0  trim1  trim2  trim3  en  lowgain  vdd  0  lna_core
 xls     source  0      lna_inductor  l=0.4n
 xld     vdd     drain  lna_inductor  l=4.0n
 vp2     rfout   0      dc 0 ac 0 portnum 2 z0 50

@@ -7,7 +7,7 @@
 
 .include ../cells/komet_lna.sp
 
-xdut     RFIN  RFOUT  IREF  TRIM0  TRIM1  TRIM2  TRIM3  VDD  0  komet_lna
+xdut     RFIN  RFOUT  IREF  TRIM0  TRIM1  TRIM2  TRIM3  EN  LOWGAIN  VDD  0  komet_lna
 
 * pulse into VDD, 10 ns edges and 100 ns top
 ipulse   0       VDD     pwl(0 0 10n 0.5 110n 0.5 120n 0)
@@ -28,6 +28,8 @@ rtrim0   TRIM0   0       1k
 rtrim1   TRIM1   0       1k
 rtrim2   TRIM2   0       1k
 rtrim3   TRIM3   0       1k
+ren      EN      0       1k
+rlowgain LOWGAIN 0       1k
 
 .save v(VDD) @r.xdut.rw_clamp_vdd[i]
 * Gear integration, so that a part whose clamp does not turn on still

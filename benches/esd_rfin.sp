@@ -12,7 +12,7 @@
 
 .include ../cells/komet_lna.sp
 
-xdut     RFIN  RFOUT  IREF  TRIM0  TRIM1  TRIM2  TRIM3  VDD  0  komet_lna
+xdut     RFIN  RFOUT  IREF  TRIM0  TRIM1  TRIM2  TRIM3  EN  LOWGAIN  VDD  0  komet_lna
 
 * 1.33 A into VDD, 10 ns edges and 100 ns top
 ipulse   0       VDD     pwl(0 0 10n 1.33 110n 1.33 120n 0)
@@ -27,6 +27,8 @@ rtrim0   TRIM0   0       1k
 rtrim1   TRIM1   0       1k
 rtrim2   TRIM2   0       1k
 rtrim3   TRIM3   0       1k
+ren      EN      0       1k
+rlowgain LOWGAIN 0       1k
 
 * ------------------------------------------------------------------------------
 * Junction estimate

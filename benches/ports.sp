@@ -16,13 +16,15 @@ rtrim0  high    trim0  1k
 rtrim1  0       trim1  1k
 rtrim2  high    trim2  1k
 rtrim3  0       trim3  1k
+ren     high    en     1k
+rlowg   0       lowgain 1k
 
 * ------------------------------------------------------------------------------
 * 50 ohm ports, input through the 22 pF block
 * ------------------------------------------------------------------------------
 vp1     p1      0      dc 0 ac 1 portnum 1 z0 50
 cblk    p1      rfin   22p
-xdut    rfin    p2     iref trim0 trim1 trim2 trim3 vdd 0 komet_lna
+xdut    rfin    p2     iref trim0 trim1 trim2 trim3 en lowgain vdd 0 komet_lna
 vp2     p2      0      dc 0 ac 0 portnum 2 z0 50
 
 .control

@@ -13,7 +13,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from komet_lna.measure import least_in_band, mu_factor, read_wrdata
 
+# high gain, whose figures the stability rows hold, and low gain
 FILES = {"code0": "stab_code0.txt", "code15": "stab_code15.txt"}
+LOWGAIN_FILES = {"lowgain_code0": "stab_lowgain_code0.txt", "lowgain_code15": "stab_lowgain_code15.txt"}
 VECTORS = ["s11", "s21", "s12", "s22"]
 LOW_HZ = 100e6
 
@@ -34,13 +36,14 @@ def main():
         print("stab_mu: SIGNOFF_DIR is unset", file=sys.stderr)
         return 1
 
-    results = {name: least_mu(Path(folder) / file) for name, file in FILES.items()}
-    for name, (least, above, at) in results.items():
-        print(f"mu_{name} = {least:.6f}")
-        print(f"mu_{name}_above_100mhz = {above:.6f}")
-        print(f"mu_{name}_above_100mhz_ghz = {at / 1e9:.4f}")
-    print(f"mu_min = {min(least for least, _, _ in results.values()):.6f}")
-    print(f"mu_min_above_100mhz = {min(above for _, above, _ in results.values()):.6f}")
+    for prefix, files in (("", FILES), ("lowgain_", LOWGAIN_FILES)):
+        results = {name: least_mu(Path(folder) / file) for name, file in files.items()}
+        for name, (least, above, at) in results.items():
+            print(f"mu_{name} = {least:.6f}")
+            print(f"mu_{name}_above_100mhz = {above:.6f}")
+            print(f"mu_{name}_above_100mhz_ghz = {at / 1e9:.4f}")
+        print(f"{prefix}mu_min = {min(least for least, _, _ in results.values()):.6f}")
+        print(f"{prefix}mu_min_above_100mhz = {min(above for _, above, _ in results.values()):.6f}")
     return 0
 
 

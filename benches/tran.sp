@@ -31,6 +31,9 @@ rtrim0 t0      trim0 1k
 rtrim1 t1      trim1 1k
 rtrim2 t2      trim2 1k
 rtrim3 t3      trim3 1k
+ven    enpin   0     pwl(0 0 {tramp} {vdd})
+ren    enpin   en    1k
+rlowg  0       lowgain 1k
 
 * ------------------------------------------------------------------------------
 * 50 ohm source through the 22 pF block, 50 ohm load
@@ -47,7 +50,7 @@ rload  rfout   0     50
 vstep  stepmark 0    pulse(0 1m {ttone} 1p 1p 9p 20p)
 rstep  stepmark 0    1k
 
-xdut   rfin rfout iref trim0 trim1 trim2 trim3 vdd 0 komet_lna
+xdut   rfin rfout iref trim0 trim1 trim2 trim3 en lowgain vdd 0 komet_lna
 
 .option method=gear
 .save v(rfout) v(supply) i(vsup)

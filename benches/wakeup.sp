@@ -41,12 +41,15 @@ rtrim0_a t0_a      trim0_a  1k
 rtrim1_a t1_a      trim1_a  1k
 rtrim2_a t2_a      trim2_a  1k
 rtrim3_a t3_a      trim3_a  1k
+ven_a    en_a      0        dc {vdd}    pwl(0 0 {tramp} {vdd})
+ren_a    en_a      enpin_a  1k
+rlg_a    0         lgpin_a  1k
 vsrc_a   src_a     0        dc 0
 rsrc_a   src_a     blk_a    50
 cblk_a   blk_a     rfin_a   22p
 rload_a  rfout_a   0        50
 
-xdut_a   rfin_a rfout_a iref_a trim0_a trim1_a trim2_a trim3_a vdd_a 0 komet_lna
+xdut_a   rfin_a rfout_a iref_a trim0_a trim1_a trim2_a trim3_a enpin_a lgpin_a vdd_a 0 komet_lna
 
 * ------------------------------------------------------------------------------
 * Part b: 47 pF block, code 5
@@ -62,12 +65,15 @@ rtrim0_b t0_b      trim0_b  1k
 rtrim1_b t1_b      trim1_b  1k
 rtrim2_b t2_b      trim2_b  1k
 rtrim3_b t3_b      trim3_b  1k
+ven_b    en_b      0        dc {vdd}    pwl(0 0 {tramp} {vdd})
+ren_b    en_b      enpin_b  1k
+rlg_b    0         lgpin_b  1k
 vsrc_b   src_b     0        dc 0
 rsrc_b   src_b     blk_b    50
 cblk_b   blk_b     rfin_b   47p
 rload_b  rfout_b   0        50
 
-xdut_b   rfin_b rfout_b iref_b trim0_b trim1_b trim2_b trim3_b vdd_b 0 komet_lna
+xdut_b   rfin_b rfout_b iref_b trim0_b trim1_b trim2_b trim3_b enpin_b lgpin_b vdd_b 0 komet_lna
 
 .option method=gear
 .save v(rfin_a) v(rfin_b) i(vsup_a) i(vsup_b)

@@ -1,13 +1,13 @@
 * ==============================================================================
 * komet_lna.sp  2.44 GHz receive LNA macro
 * ==============================================================================
-* The five leaves come from cells/ through the netlister or the bench, not
+* The leaves come from cells/ through the netlister or the bench, not
 * from an include here, so that sign-off can swap in their extracted views.
 
 .include ../models/lna_passives.sp
 .include lna_core_wiring.sp
 
-.subckt komet_lna RFIN RFOUT IREF TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS
+.subckt komet_lna RFIN RFOUT IREF TRIM0 TRIM1 TRIM2 TRIM3 EN LOWGAIN VDD VSS
 
 * ------------------------------------------------------------------------------
 * RF input: pad and junctions form the shunt arm of the match
@@ -28,9 +28,14 @@ xbuf    DRAIN  RFOUT  IBUF   VDD    VSS   lna_buffer
 * ------------------------------------------------------------------------------
 * Bias and supply protection
 * ------------------------------------------------------------------------------
-xdac    IREF   TRIM0  TRIM1  TRIM2  TRIM3  ICORE  ICAS  IBUF  VDD  VSS  lna_trim_dac
+xdac    IREFI  TRIM0  TRIM1  TRIM2  TRIM3  ICORE  ICAS  IBUF  VDD  VSS  lna_trim_dac
 xclamp  CLAMPVDD  CLAMPVSS   lna_esd_clamp
 xdecap  DECAPVDD  VSS        lna_decap
+
+* ------------------------------------------------------------------------------
+* Mode inputs and power-down
+* ------------------------------------------------------------------------------
+xmode   EN     LOWGAIN IREF  IREFI  ICORE  ICAS  IBUF  LG  LGB  VDD  VSS  lna_mode
 
 * ------------------------------------------------------------------------------
 * Wiring between the drawn leaves, extracted from the drawn core

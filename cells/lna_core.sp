@@ -1,8 +1,8 @@
 * ==============================================================================
-* lna_core.sp  drawn core of the macro, six leaves
+* lna_core.sp  drawn core of the macro, seven leaves
 * ==============================================================================
 * The schematic that the core layout is compared with. The macro places the
-* same six leaves with the same nets, beside the parts that are not drawn
+* same seven leaves with the same nets, beside the parts that are not drawn
 * (pad model, lumped inductors, Rg and the computed resistance of the clamp's
 * rails and of the decoupling).
 
@@ -12,14 +12,16 @@
 .include lna_esd_diodes.sp
 .include lna_esd_clamp.sp
 .include lna_decap.sp
+.include lna_mode.sp
 
-.subckt lna_core RFIN GATE SOURCE DRAIN RFOUT IREF TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS
+.subckt lna_core RFIN GATE SOURCE DRAIN RFOUT IREF TRIM0 TRIM1 TRIM2 TRIM3 EN LOWGAIN VDD VSS
 
 xesd    RFIN   VDD    VSS    lna_esd_diodes
 xamp    GATE   SOURCE DRAIN  ICORE  ICAS  VDD  VSS  lna_amp
 xbuf    DRAIN  RFOUT  IBUF   VDD    VSS   lna_buffer
-xdac    IREF   TRIM0  TRIM1  TRIM2  TRIM3  ICORE  ICAS  IBUF  VDD  VSS  lna_trim_dac
+xdac    IREFI  TRIM0  TRIM1  TRIM2  TRIM3  ICORE  ICAS  IBUF  VDD  VSS  lna_trim_dac
 xclamp  VDD    VSS    lna_esd_clamp
 xdecap  VDD    VSS    lna_decap
+xmode   EN     LOWGAIN IREF  IREFI  ICORE  ICAS  IBUF  LG  LGB  VDD  VSS  lna_mode
 
 .ends lna_core

@@ -16,7 +16,8 @@ from komet_lna.trim import TESTER_CODES, trim_code
 ROOT   = Path(__file__).resolve().parents[1]
 MACRO  = ROOT / "cells" / "komet_lna.sp"
 KIT_LIB = "libs.tech/combined/sky130.lib.spice"
-CELLS  = ("lna_amp", "lna_buffer", "lna_trim_dac", "lna_esd_diodes", "lna_esd_clamp", "lna_decap")
+CELLS  = ("lna_amp", "lna_buffer", "lna_trim_dac", "lna_esd_diodes", "lna_esd_clamp", "lna_decap",
+          "lna_mode")
 
 ESD_LINE = re.compile(r"^xesd\s+RFIN\s+VDD\s+VSS\s+lna_esd_diodes\s*$", re.M)
 
@@ -99,26 +100,79 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def bias_pins(name, code, vss_node="0"):
-    """Reference sink and trim pins driven through 1 kohm, nodes iref_NAME and trimN_NAME."""
-    lines = [f"iref_{name}   iref_{name}  {vss_node}  {IREF_A:g}"]
+def pin_level(level, edges=()):
+    """Source value of a pin held at level (0 or 1), then switched at each (time, level) edge in 1 ns."""
+    if level not in (0, 1) or any(step not in (0, 1) for _, step in edges):
+        raise BenchError(f"pin levels must be 0 or 1, not {level!r} and {edges!r}")
+    if not edges:
+        return f"dc {{vdd*{level}}}"
+    points = [f"0 {{vdd*{level}}}"]
+    now, before = 0.0, level
+    for time, after in edges:
+        if not time > now + 1e-9:
+            raise BenchError(f"pin edges must rise in time and lie 1 ns apart, not {edges!r}")
+        points += [f"{time:.9g} {{vdd*{before}}}", f"{time + 1e-9:.9g} {{vdd*{after}}}"]
+        now, before = time + 1e-9, after
+    return f"dc {{vdd*{level}}} pwl({' '.join(points)})"
+
+
+# Reference sink of a part that is powered down. The radio's reference is an
+# nfet mirror output, which leaves the pin once the macro cuts it off; an
+# ideal sink would drive the pin below VSS and force its 20 uA through the
+# cut-off switch.
+def mirror_sink(name, vss_node="0"):
+    return (f"vsinksup_{name}  sinksup_{name}  {vss_node}  dc 1.8\n"
+            f"isink_{name}  sinksup_{name}  sinkd_{name}  {IREF_A:g}\n"
+            f"xsinkd_{name}  sinkd_{name}  sinkd_{name}  {vss_node}  {vss_node}  sky130_fd_pr__nfet_01v8"
+            "  w=4 l=1  ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
+            f"xsinko_{name}  iref_{name}  sinkd_{name}  {vss_node}  {vss_node}  sky130_fd_pr__nfet_01v8"
+            "  w=4 l=1  ad=1.16 as=1.16 pd=8.58 ps=8.58\n")
+
+
+def bias_pins(name, code, vss_node="0", lowgain=0, enable=1, edges=None, sink="ideal"):
+    """Reference sink, trim and mode pins driven through 1 kohm, nodes iref_NAME, trimN_NAME, en_NAME and lowgain_NAME.
+
+    edges maps "en" or "lowgain" to its (time, level) switchings; sink is
+    "ideal" or "mirror".
+    """
+    edges = edges or {}
+    if set(edges) - {"en", "lowgain"}:
+        raise BenchError(f"only EN and LOWGAIN switch in a run, not {sorted(edges)}")
+    if sink == "ideal":
+        lines = [f"iref_{name}   iref_{name}  {vss_node}  {IREF_A:g}"]
+    elif sink == "mirror":
+        lines = [mirror_sink(name, vss_node).rstrip()]
+    else:
+        raise BenchError(f"unknown reference sink {sink!r}")
     for bit, level in enumerate(code_bits(code)):
         lines.append(f"vtrim{bit}_{name}  t{bit}_{name}  {vss_node}  dc {{vdd*{level}}}")
         lines.append(f"rtrim{bit}_{name}  t{bit}_{name}  trim{bit}_{name}  1k")
+    for pin, level in (("en", enable), ("lowgain", lowgain)):
+        lines.append(f"v{pin}_{name}  m{pin}_{name}  {vss_node}  {pin_level(level, edges.get(pin, ()))}")
+        lines.append(f"r{pin}_{name}  m{pin}_{name}  {pin}_{name}  1k")
     return "\n".join(lines) + "\n"
 
 
-def part(name, rfin, rfout, code, vdd_node="vdd", vss_node="0"):
-    """One macro with its reference sink and trim pins driven through 1 kohm."""
+def part(name, rfin, rfout, code, vdd_node="vdd", vss_node="0", lowgain=0, enable=1,
+         edges=None, sink="ideal"):
+    """One macro with its reference sink, trim and mode pins driven through 1 kohm."""
     pins = " ".join(f"trim{bit}_{name}" for bit in range(4))
-    return (bias_pins(name, code, vss_node)
-            + f"x{name}  {rfin}  {rfout}  iref_{name}  {pins}  {vdd_node}  {vss_node}  komet_lna\n")
+    return (bias_pins(name, code, vss_node, lowgain, enable, edges, sink)
+            + f"x{name}  {rfin}  {rfout}  iref_{name}  {pins}  en_{name}  lowgain_{name}  "
+              f"{vdd_node}  {vss_node}  komet_lna\n")
 
 
 def set_code(name, code, vdd):
     """Control lines that move a part to another trim code."""
     return "".join(f"alter vtrim{bit}_{name} dc={vdd * level:g}\n"
                    for bit, level in enumerate(code_bits(code)))
+
+
+def set_lowgain(name, lowgain, vdd):
+    """Control line that moves a part to low gain (1) or high gain (0)."""
+    if lowgain not in (0, 1):
+        raise BenchError(f"LOWGAIN must be 0 or 1, not {lowgain!r}")
+    return f"alter vlowgain_{name} dc={vdd * lowgain:g}\n"
 
 
 def supply(vdd_expression="{vdd}"):
@@ -176,7 +230,7 @@ def extract_cell(cell):
     return extracted.read_text()
 
 
-def noise_fixture(code, package=False):
+def noise_fixture(code, package=False, lowgain=0):
     """A part between a noiseless 50 ohm source and a noiseless 50 ohm load."""
     lines, vss = rails(package)
     body = lines + (
@@ -184,7 +238,7 @@ def noise_fixture(code, package=False):
         "rsrc   src  blk  50 noisy=0\n"
         "cblk   blk  rfin  22p\n"
         f"rterm  rfout  {vss}  50 noisy=0\n")
-    return body + part("dut", "rfin", "rfout", code, vss_node=vss)
+    return body + part("dut", "rfin", "rfout", code, vss_node=vss, lowgain=lowgain)
 
 
 def deck(title, header, netlist, body, macro=MACRO):
@@ -275,15 +329,15 @@ def tester_trim(header, netlist, folder):
 # S-parameters and noise figure of one part
 # ------------------------------------------------------------------------------
 
-def sparameters(header, netlist, code, folder, package=False):
+def sparameters(header, netlist, code, folder, package=False, lowgain=0):
     """S21 at 2.44 GHz and the worst S11 from 2.40 to 2.48 GHz, in dB."""
     lines, vss = rails(package)
-    name = "sparameters_package" if package else "sparameters"
+    name = ("sparameters_package" if package else "sparameters") + ("_lowgain" if lowgain else "")
     body = lines + (
         "vp1    p1  0  dc 0 ac 1 portnum 1 z0 50\n"
         "cblk   p1  rfin  22p\n"
         f"vp2    rfout  {vss}  dc 0 ac 0 portnum 2 z0 50\n")
-    body += part("dut", "rfin", "rfout", code, vss_node=vss)
+    body += part("dut", "rfin", "rfout", code, vss_node=vss, lowgain=lowgain)
     body += (".control\n"
              # 10 MHz steps, so both band edges and 2.44 GHz are points
              "sp lin 9 2.40g 2.48g\n"
@@ -301,9 +355,29 @@ def sparameters(header, netlist, code, folder, package=False):
     return s21_db, s11_db
 
 
-def noise_figure(header, netlist, code, folder, name, macro=MACRO, package=False):
+def operating_point(header, netlist, code, folder, lowgain=0):
+    """Supply power in mW and RFIN's DC level in V of one part on the 1 ohm feed."""
+    name = "operating_point_lowgain" if lowgain else "operating_point"
+    body = supply() + (
+        "rsrc   src  blk  50\n"
+        "vsrc   src  0  dc 0\n"
+        "cblk   blk  rfin  22p\n"
+        "rload  rfout  0  50\n")
+    body += part("dut", "rfin", "rfout", code, lowgain=lowgain)
+    body += (".control\n"
+             "op\n"
+             "let power_mw = -1e3*v(supply)*i(vsup)\n"
+             "let rfin_v = v(rfin)\n"
+             'echo "power_mw = $&power_mw"\n'
+             'echo "rfin_v = $&rfin_v"\n'
+             ".endc\n")
+    values = figures(deck("operating point", header, netlist, body), folder, name, ["power_mw", "rfin_v"])
+    return values["power_mw"], values["rfin_v"]
+
+
+def noise_figure(header, netlist, code, folder, name, macro=MACRO, package=False, lowgain=0):
     """Two-port NF at 290 K, and the gate bias of the run."""
-    body = noise_fixture(code, package) + (
+    body = noise_fixture(code, package, lowgain) + (
         ".control\n"
         "op\n"
         "let rfin_bias = v(rfin)\n"

@@ -323,7 +323,7 @@ def test_package_load_and_pins_return_to_the_macro_vss(stand_in, tmp_path):
     deck = (tmp_path / "sparameters_package.sp").read_text()
     assert "vp2    rfout  vss  dc 0 ac 0 portnum 2 z0 50" in deck
     assert "iref_dut   iref_dut  vss" in deck
-    assert "xdut  rfin  rfout  iref_dut  trim0_dut trim1_dut trim2_dut trim3_dut  vdd  vss  komet_lna" in deck
+    assert "xdut  rfin  rfout  iref_dut  trim0_dut trim1_dut trim2_dut trim3_dut  en_dut  lowgain_dut  vdd  vss  komet_lna" in deck
 
     # the input current returns through the 0.2 nH down-bond
     down = 2j * math.pi * bench.FREQUENCY_HZ * 0.2e-9

@@ -71,8 +71,8 @@ def test_an_inductor_with_its_own_q_f0_or_m_is_refused(tmp_path, extra):
 
 def test_legal_spellings_of_the_same_macro_are_read(tmp_path):
     # a continuation line, blanks around =, a ; note and c= on the pad
-    path = copy_of_macro(tmp_path, "xdac    IREF   TRIM0  TRIM1  TRIM2  TRIM3  ICORE",
-                         "xdac    IREF   TRIM0  TRIM1\n+ TRIM2  TRIM3  ICORE")
+    path = copy_of_macro(tmp_path, "xdac    IREFI  TRIM0  TRIM1  TRIM2  TRIM3  ICORE",
+                         "xdac    IREFI  TRIM0  TRIM1\n+ TRIM2  TRIM3  ICORE")
     path.write_text(path.read_text().replace("lna_inductor  l=4.5n", "lna_inductor  l = 4.5n ; Lg"))
     passives = tmp_path / "lna_passives.sp"
     passives.write_text(blocks.PASSIVES.read_text().replace("cpad  PAD  VSS  161f", "cpad  PAD  VSS  c=161f"))

@@ -25,6 +25,15 @@ def write_sparameters(path, s11, s21, s12, s22):
     np.savetxt(path, np.column_stack(columns), fmt="% .8e")
 
 
+LOWGAIN_FILES = ("stab_lowgain_code0.txt", "stab_lowgain_code15.txt")
+
+
+def write_lowgain(folder, s22=(0.25, 0.25)):
+    """Low-gain files of unilateral stages, mu 1 / |S22| each."""
+    for name, value in zip(LOWGAIN_FILES, s22):
+        write_sparameters(folder / name, 0.5, 0.5, 0, value)
+
+
 def run_post(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     done = subprocess.run([sys.executable, "benches/stab_mu.py"], cwd=ROOT, env=environment,
@@ -62,6 +71,7 @@ def test_known_mu(tmp_path):
     s22 = np.where(FREQUENCY_HZ < 100e6, 0.5, 0.25)
     write_sparameters(tmp_path / "stab_code0.txt", 0, 0.5, 0.5, 0)
     write_sparameters(tmp_path / "stab_code15.txt", 0.5, 3.0, 0, s22)
+    write_lowgain(tmp_path)
     code, figures = run_post(tmp_path)
     assert code == 0
     assert figures["mu_code0"] == pytest.approx(4.0, rel=1e-6)
@@ -76,6 +86,7 @@ def test_feedback_term_counts(tmp_path):
     # A matched two-port has mu 1 / |S12 S21|: 4 here, and 1 / 0.4 with S12 0.8.
     write_sparameters(tmp_path / "stab_code0.txt", 0, 0.5j, 0.8, 0)
     write_sparameters(tmp_path / "stab_code15.txt", 0, 0.5, 0.5, 0)
+    write_lowgain(tmp_path)
     code, figures = run_post(tmp_path)
     assert code == 0
     assert figures["mu_code15"] == pytest.approx(4.0, rel=1e-6)
@@ -87,13 +98,37 @@ def test_worst_code_in_either_file(tmp_path, low_file):
     for name in ("stab_code0.txt", "stab_code15.txt"):
         s22 = 0.8 if name == low_file else 0.25
         write_sparameters(tmp_path / name, 0.5, 3.0, 0, s22)
+    write_lowgain(tmp_path)
     code, figures = run_post(tmp_path)
     assert code == 0
     assert figures["mu_min"] == pytest.approx(1 / 0.8, rel=1e-6)
 
 
+@pytest.mark.parametrize("low_index", [0, 1])
+def test_low_gain_is_held_apart_from_high_gain(tmp_path, low_index):
+    # A low-gain part of mu 1.25 reads in the low-gain figures alone, and a
+    # high-gain part of mu 2 in the high-gain ones alone.
+    write_sparameters(tmp_path / "stab_code0.txt", 0.5, 3.0, 0, 0.5)
+    write_sparameters(tmp_path / "stab_code15.txt", 0.5, 3.0, 0, 0.25)
+    write_lowgain(tmp_path, s22=(0.8, 0.25) if low_index == 0 else (0.25, 0.8))
+    code, figures = run_post(tmp_path)
+    assert code == 0
+    assert figures["mu_min"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["lowgain_mu_min"] == pytest.approx(1.25, rel=1e-6)
+    assert figures["lowgain_mu_min_above_100mhz"] == pytest.approx(1.25, rel=1e-6)
+
+
 def test_missing_file_fails(tmp_path):
     write_sparameters(tmp_path / "stab_code0.txt", 0, 0.5, 0.5, 0)
+    write_lowgain(tmp_path)
+    code, _ = run_post(tmp_path)
+    assert code != 0
+
+
+def test_missing_low_gain_file_fails(tmp_path):
+    write_sparameters(tmp_path / "stab_code0.txt", 0, 0.5, 0.5, 0)
+    write_sparameters(tmp_path / "stab_code15.txt", 0, 0.5, 0.5, 0)
+    write_sparameters(tmp_path / LOWGAIN_FILES[0], 0, 0.5, 0.5, 0)
     code, _ = run_post(tmp_path)
     assert code != 0
 
@@ -101,6 +136,7 @@ def test_missing_file_fails(tmp_path):
 def test_garbled_file_fails(tmp_path):
     write_sparameters(tmp_path / "stab_code0.txt", 0, 0.5, 0.5, 0)
     write_sparameters(tmp_path / "stab_code15.txt", 0, 0.5, 0.5, 0)
+    write_lowgain(tmp_path)
     path = tmp_path / "stab_code15.txt"
     path.write_text(path.read_text().replace("e+08", "x+08", 1))
     code, _ = run_post(tmp_path)

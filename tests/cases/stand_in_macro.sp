@@ -7,7 +7,7 @@
 *   output   50 ohm, noiseless
 * Only the 75 ohm input resistor makes noise.
 
-.subckt komet_lna RFIN RFOUT IREF TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS
+.subckt komet_lna RFIN RFOUT IREF TRIM0 TRIM1 TRIM2 TRIM3 EN LOWGAIN VDD VSS
 
 * reference pin sinks its 20 uA into VSS
 rref    IREF   VSS    10k

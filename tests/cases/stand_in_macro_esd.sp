@@ -5,7 +5,7 @@
 * places them. With stand_in_junctions_5k.sp the input is 75 ohm in parallel
 * with 5 kohm and 100 fF, biased at 4 mA times 75 || 5000 ohm.
 
-.subckt komet_lna RFIN RFOUT IREF TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS
+.subckt komet_lna RFIN RFOUT IREF TRIM0 TRIM1 TRIM2 TRIM3 EN LOWGAIN VDD VSS
 
 * reference pin sinks its 20 uA into VSS
 rref    IREF   VSS    10k

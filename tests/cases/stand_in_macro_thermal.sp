@@ -5,7 +5,7 @@
 * order coefficient of 1 %/K about 27 C, so that S21 scales by
 * 100 / (50 + 50 (1 + 0.01 (T - 27))).
 
-.subckt komet_lna RFIN RFOUT IREF TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS
+.subckt komet_lna RFIN RFOUT IREF TRIM0 TRIM1 TRIM2 TRIM3 EN LOWGAIN VDD VSS
 
 * reference pin sinks its 20 uA into VSS
 rref    IREF   VSS    10k

@@ -5,7 +5,7 @@
 * which resonates at 2.44 GHz, so that S11 is worst mid-band. Output 50 ohm,
 * driven by RFIN.
 
-.subckt komet_lna RFIN RFOUT IREF TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS
+.subckt komet_lna RFIN RFOUT IREF TRIM0 TRIM1 TRIM2 TRIM3 EN LOWGAIN VDD VSS
 rref    IREF   VSS    10k
 rin     RFIN   VSS    75
 rtrap   RFIN   trap1  5

@@ -4,7 +4,7 @@
 * Input 3 nH in series with 75 ohm, so that behind the 22 pF block S11 is
 * worst at the top of the band. Output 50 ohm, driven by RFIN.
 
-.subckt komet_lna RFIN RFOUT IREF TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS
+.subckt komet_lna RFIN RFOUT IREF TRIM0 TRIM1 TRIM2 TRIM3 EN LOWGAIN VDD VSS
 rref    IREF   VSS    10k
 lin     RFIN   inner  3n
 rin     inner  VSS    75
