@@ -40,7 +40,7 @@ xmode   EN     LOWGAIN IREF  IREFI  ICORE  ICAS  IBUF  LG  LGB  VDD  VSS  lna_mo
 * ------------------------------------------------------------------------------
 * Wiring between the drawn leaves, extracted from the drawn core
 * ------------------------------------------------------------------------------
-xwiring RFIN   GATE   SOURCE DRAIN  RFOUT ICORE ICAS IBUF VSS  lna_core_wiring
+xwiring RFIN   GATE   SOURCE DRAIN  RFOUT ICORE ICAS IBUF IREFI VSS  lna_core_wiring
 
 * Clamp rails, fingers and contacts, from the port labels of the drawn clamp
 * to its diffusion, with the kit's high contact and sheet resistances (design

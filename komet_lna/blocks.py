@@ -56,7 +56,7 @@ TOPOLOGY = {
     "xclamp":       ("CLAMPVDD", "CLAMPVSS", "lna_esd_clamp"),
     "xdecap":       ("DECAPVDD", "VSS", "lna_decap"),
     "xwiring":      ("RFIN", "GATE", "SOURCE", "DRAIN", "RFOUT", "ICORE", "ICAS", "IBUF",
-                     "VSS", "lna_core_wiring"),
+                     "IREFI", "VSS", "lna_core_wiring"),
     "rw_clamp_vdd": ("VDD", "CLAMPVDD"),
     "rw_clamp_vss": ("CLAMPVSS", "VSS"),
     "rw_decap":     ("VDD", "DECAPVDD"),
@@ -208,7 +208,7 @@ lchoke_drain  ldout  drain  1
 lchoke_in     drain  in  1
 xbuf          in  rfout  ibuf  vdd  0  lna_buffer
 
-xwiring       pad gate source drain rfout icore icas ibuf 0 lna_core_wiring
+xwiring       pad gate source drain rfout icore icas ibuf iref_dut 0 lna_core_wiring
 """
 
 

@@ -26,12 +26,14 @@ NETS = {
     "SOURCE": [("xamp", "SOURCE")],
     "DRAIN":  [("xamp", "DRAIN"), ("xbuf", "IN")],
     "RFOUT":  [("xbuf", "OUT")],
-    "ICORE":  [("xamp", "IBIAS"), ("xdac", "ICORE")],
-    "ICAS":   [("xamp", "ICAS"), ("xdac", "ICAS")],
-    "IBUF":   [("xbuf", "IBIAS"), ("xdac", "IBUF")],
+    "ICORE":  [("xamp", "IBIAS"), ("xdac", "ICORE"), ("xmode", "ICORE")],
+    "ICAS":   [("xamp", "ICAS"), ("xdac", "ICAS"), ("xmode", "ICAS")],
+    "IBUF":   [("xbuf", "IBIAS"), ("xdac", "IBUF"), ("xmode", "IBUF")],
+    "IREFI":  [("xdac", "IREF"), ("xmode", "IREFI")],
 }
 LEAVES = {"xamp": "lna_amp", "xbuf": "lna_buffer", "xdac": "lna_trim_dac",
-          "xesd": "lna_esd_diodes", "xclamp": "lna_esd_clamp", "xdecap": "lna_decap"}
+          "xesd": "lna_esd_diodes", "xclamp": "lna_esd_clamp", "xdecap": "lna_decap",
+          "xmode": "lna_mode"}
 
 _CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 _SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}

@@ -1,5 +1,5 @@
 # ==============================================================================
-# lna_core.tcl  drawn core: the six leaves placed and wired
+# lna_core.tcl  drawn core: the seven leaves placed and wired
 # ==============================================================================
 
 load lna_core -force
@@ -7,7 +7,7 @@ units microns
 snap internal
 drc off
 
-foreach leaf {lna_amp lna_buffer lna_trim_dac lna_esd_diodes lna_esd_clamp lna_decap} {
+foreach leaf {lna_amp lna_buffer lna_trim_dac lna_esd_diodes lna_esd_clamp lna_decap lna_mode} {
     gds read ../../gds/$leaf.gds
 }
 load lna_core
@@ -142,6 +142,11 @@ place_leaf xesd   lna_esd_diodes 0   157.30   7.225
 # facing the clamp's VDD sheet.
 place_leaf xdecap lna_decap      270 253.12   0.00
 
+# The mode leaf lies 2 um under the DAC, its right edge short of the DAC's
+# IREF pin. It is mirrored in y, so that its VSS rail faces the DAC and LG
+# and LGB leave at its top edge, and the core grows below y 0.
+place_leaf xmode  lna_mode       v   106.50   5.42
+
 # ------------------------------------------------------------------------------
 # Substrate islands
 # ------------------------------------------------------------------------------
@@ -157,7 +162,7 @@ lassign [leaf_layer xamp isosub] cb_x1 cb_y1 cb_x2 cb_y2
 rect    isosub $amp_x1 $amp_y1 $amp_x2 $amp_y2
 unpaint isosub [expr {$buf_x1 - 1.0}] [expr {$buf_y1 - 1.0}] $buf_x2 $buf_y2
 unpaint isosub [expr {$cb_x1 - 1.0}] [expr {$cb_y1 - 1.0}] [expr {$cb_x2 + 1.0}] [expr {$cb_y2 + 1.0}]
-foreach name {xbuf xdac xesd xdecap} {
+foreach name {xbuf xdac xesd xdecap xmode} {
     rect isosub {*}[leaf_outline $name]
 }
 
@@ -310,22 +315,81 @@ rect via2 [expr {$riser_x1 + 0.3}] [expr {$bias_y1 - 0.1}] [expr {$riser_x2 - 0.
 rect via3 [expr {$riser_x1 + 0.3}] [expr {$bias_y1 - 0.1}] [expr {$riser_x2 - 0.1}] [expr {$bias_y2 + 0.1}]
 
 # ------------------------------------------------------------------------------
+# Mode leaf
+# ------------------------------------------------------------------------------
+lassign [leaf_pin xdac IREF]      iref_x1 iref_y1 iref_x2 iref_y2
+lassign [leaf_pin xmode IREFI]    irefi_x1 irefi_y1 irefi_x2 irefi_y2
+lassign [leaf_pin xmode VDD]      mvdd_x1 mvdd_y1 mvdd_x2 mvdd_y2
+lassign [leaf_pin xmode VSS]      mvss_x1 mvss_y1 mvss_x2 mvss_y2
+lassign [leaf_outline xmode]      mode_x1 mode_y1 mode_x2 mode_y2
+
+# IREFI straight up into the DAC's IREF pin
+rect metal2 $irefi_x1 $irefi_y1 [expr {$iref_x2 + 0.1}] $irefi_y2
+rect metal3 $iref_x1 $irefi_y1 $iref_x2 $iref_y2
+rect via2 [expr {$iref_x1 + 0.11}] [expr {$irefi_y1 + 0.06}] [expr {$iref_x2 - 0.11}] [expr {$irefi_y2 - 0.06}]
+
+# Bias lines up over the DAC on metal4, each onto its own DAC column. The
+# leaf's tracks end at staggered feeds, so that the via stacks on
+# neighbouring tracks keep their metal3 apart.
+set feed_x1 [expr {$iref_x2 + 0.6}]
+foreach net {ICORE ICAS IBUF} {
+    lassign [leaf_pin xmode $net] track_x1 track_y1 track_x2 track_y2
+    lassign [leaf_pin xdac $net]  column_x1 column_y1 column_x2 column_y2
+    set feed_x2 [expr {$feed_x1 + 0.6}]
+    set track_y [expr {($track_y1 + $track_y2) / 2.0}]
+    rect metal2 $track_x1 $track_y1 [expr {$feed_x2 + 0.1}] $track_y2
+    rect metal3 $feed_x1 [expr {$track_y - 0.3}] $feed_x2 [expr {$track_y + 0.3}]
+    rect via2 [expr {$feed_x1 + 0.16}] [expr {$track_y - 0.14}] [expr {$feed_x2 - 0.16}] [expr {$track_y + 0.14}]
+    rect via3 [expr {$feed_x1 + 0.14}] [expr {$track_y - 0.16}] [expr {$feed_x2 - 0.14}] [expr {$track_y + 0.16}]
+    rect metal4 $feed_x1 [expr {$track_y - 0.3}] $feed_x2 $column_y2
+    rect via3 [expr {$feed_x1 + 0.1}] [expr {$column_y1 + 0.1}] [expr {$feed_x2 - 0.1}] [expr {$column_y2 - 0.1}]
+    set feed_x1 [expr {$feed_x2 + 0.6}]
+}
+
+# VDD from the leaf's rail up to the DAC's VDD column
+set feed_x2 [expr {$feed_x1 + 1.0}]
+rect metal1 [expr {$mvdd_x2 - 1.0}] $mvdd_y1 [expr {$feed_x2 + 0.2}] $mvdd_y2
+via_area via1 metal1 metal2 [expr {$feed_x1 + 0.1}] [expr {$mvdd_y1 + 0.2}] [expr {$feed_x2 - 0.1}] [expr {$mvdd_y2 - 0.2}]
+via_area via2 metal2 metal3 [expr {$feed_x1 + 0.1}] [expr {$mvdd_y1 + 0.2}] [expr {$feed_x2 - 0.1}] [expr {$mvdd_y2 - 0.2}]
+rect via3 [expr {$feed_x1 + 0.1}] [expr {$mvdd_y1 + 0.2}] [expr {$feed_x2 - 0.1}] [expr {$mvdd_y2 - 0.2}]
+rect metal4 $feed_x1 $mvdd_y1 $feed_x2 $dvdd_y2
+rect via3 [expr {$feed_x1 + 0.1}] [expr {$dvdd_y1 + 0.1}] [expr {$feed_x2 - 0.1}] [expr {$dvdd_y2 - 0.1}]
+
+# VSS from the leaf's rail to the junctions' west VSS column, which runs
+# the full height of their leaf on metal3
+set tie_x1 [expr {$feed_x2 + 1.0}]
+set tie_x2 [expr {$tie_x1 + 1.6}]
+rect metal1 [expr {$mvss_x2 - 1.0}] $mvss_y1 [expr {$tie_x2 + 0.1}] $mvss_y2
+via_area via1 metal1 metal2 [expr {$tie_x1 + 0.1}] [expr {$mvss_y1 + 0.2}] [expr {$tie_x2 - 0.1}] [expr {$mvss_y2 - 0.2}]
+via_area via2 metal2 metal3 [expr {$tie_x1 + 0.1}] [expr {$mvss_y1 + 0.2}] [expr {$tie_x2 - 0.1}] [expr {$mvss_y2 - 0.2}]
+rect metal3 $tie_x1 $mvss_y1 [expr {$evss_x1 + 0.5}] $mvss_y2
+
+# EN and LOWGAIN down the leaf's left side to the core's lower edge
+lassign [leaf_pin xmode EN]      en_x1 en_y1 en_x2 en_y2
+lassign [leaf_pin xmode LOWGAIN] low_x1 low_y1 low_x2 low_y2
+rect metal2 [expr {$en_x1 - 2.0}] $en_y1 $en_x2 $en_y2
+rect metal2 [expr {$low_x1 - 1.0}] $low_y1 $low_x2 $low_y2
+
+# ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 # The RF ports are labelled on the leaf pins themselves and are reached from
-# above, so they carry no wire of their own. VDD and VSS are labelled on the
-# clamp rails over its shunt.
-core_pin RFIN   metal4 {*}[leaf_pin xesd PAD]
-core_pin GATE   metal4 {*}[leaf_pin xamp GATE]
-core_pin SOURCE metal3 {*}[leaf_pin xamp SOURCE]
-core_pin DRAIN  metal3 $link_x1 [expr {$in_y1 - 0.52}] [expr {$stack_x1 - 0.1}] $link_y2
-core_pin RFOUT  metal3 {*}[leaf_pin xbuf OUT]
-core_pin IREF   metal3 {*}[leaf_pin xdac IREF]
+# above, so they carry no wire of their own. EN and LOWGAIN are labelled
+# where they reach the core's lower edge, and VDD and VSS on the clamp rails
+# over its shunt.
+core_pin RFIN    metal4 {*}[leaf_pin xesd PAD]
+core_pin GATE    metal4 {*}[leaf_pin xamp GATE]
+core_pin SOURCE  metal3 {*}[leaf_pin xamp SOURCE]
+core_pin DRAIN   metal3 $link_x1 [expr {$in_y1 - 0.52}] [expr {$stack_x1 - 0.1}] $link_y2
+core_pin RFOUT   metal3 {*}[leaf_pin xbuf OUT]
+core_pin IREF    metal2 {*}[leaf_pin xmode IREF]
+core_pin EN      metal2 [expr {$en_x1 - 2.0}] $mode_y1 [expr {$en_x1 - 1.6}] $en_y2
+core_pin LOWGAIN metal2 [expr {$low_x1 - 1.0}] $mode_y1 [expr {$low_x1 - 0.6}] $low_y2
 foreach trim {TRIM0 TRIM1 TRIM2 TRIM3} {
     core_pin $trim metal2 {*}[leaf_pin xdac $trim]
 }
-core_pin VDD    metal3 $cvdd_x1 $cvdd_y1 $cvdd_x2 $cvdd_y2
-core_pin VSS    metal3 $cvss_x1 $cvss_y1 $cvss_x2 $cvss_y2
+core_pin VDD     metal3 $cvdd_x1 $cvdd_y1 $cvdd_x2 $cvdd_y2
+core_pin VSS     metal3 $cvss_x1 $cvss_y1 $cvss_x2 $cvss_y2
 
 select top cell
 gds write lna_core.gds
