@@ -35,7 +35,8 @@ xdecap  DECAPVDD  VSS        lna_decap
 * ------------------------------------------------------------------------------
 * Mode inputs and power-down
 * ------------------------------------------------------------------------------
-xmode   EN     LOWGAIN IREF  IREFI  ICORE  ICAS  IBUF  LG  LGB  VDD  VSS  lna_mode
+xmode   EN     LOWGAIN IREF  IREFI  ICORE  ICAS  IBUF  LG  VDD  VSS  lna_mode
+xlow    GATE   DRAIN  LG     VSS    lna_lowgain
 
 * ------------------------------------------------------------------------------
 * Wiring between the drawn leaves, extracted from the drawn core

@@ -13,6 +13,7 @@
 .include lna_esd_clamp.sp
 .include lna_decap.sp
 .include lna_mode.sp
+.include lna_lowgain.sp
 
 .subckt lna_core RFIN GATE SOURCE DRAIN RFOUT IREF TRIM0 TRIM1 TRIM2 TRIM3 EN LOWGAIN VDD VSS
 
@@ -22,6 +23,7 @@ xbuf    DRAIN  RFOUT  IBUF   VDD    VSS   lna_buffer
 xdac    IREFI  TRIM0  TRIM1  TRIM2  TRIM3  ICORE  ICAS  IBUF  VDD  VSS  lna_trim_dac
 xclamp  VDD    VSS    lna_esd_clamp
 xdecap  VDD    VSS    lna_decap
-xmode   EN     LOWGAIN IREF  IREFI  ICORE  ICAS  IBUF  LG  LGB  VDD  VSS  lna_mode
+xmode   EN     LOWGAIN IREF  IREFI  ICORE  ICAS  IBUF  LG  VDD  VSS  lna_mode
+xlow    GATE   DRAIN  LG     VSS    lna_lowgain
 
 .ends lna_core

@@ -2,7 +2,7 @@
 * lna_mode.sp  EN and LOWGAIN inputs and bias power-down
 * ==============================================================================
 
-.subckt lna_mode EN LOWGAIN IREF IREFI ICORE ICAS IBUF LG LGB VDD VSS
+.subckt lna_mode EN LOWGAIN IREF IREFI ICORE ICAS IBUF LG VDD VSS
 
 * ------------------------------------------------------------------------------
 * EN inverter pair
@@ -43,7 +43,16 @@ xlgp2   LGS     ENB     VDD     VDD  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15  ad=
 xlgp3   LG      LGN     LGS     VDD  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xlgn2   LG      LGN     VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlgn3   LG      ENB     VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlbp    LGB     LG      VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlbn    LGB     LG      VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+
+* ------------------------------------------------------------------------------
+* M1 off in low gain
+* ------------------------------------------------------------------------------
+* The cascode gate goes to VSS, so M1 and M2 carry no current, and a diode
+* the size of the replica takes ICORE in its place, which holds the gate
+* bias and RFIN at their high-gain level.
+xlgcas  ICAS    LG      VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, ICAS is 40 uA
+xsdsw   ICORE   LG      SDN     VSS  sky130_fd_pr__nfet_01v8  w=20 l=0.15 nf=10  ad=2.9 as=3.48 pd=22.9 ps=27.48  $ 12 mV at 400 uA, code 15
+xsd     SDN     SDN     VSS     VSS  sky130_fd_pr__nfet_01v8  w=14 l=0.15 nf=7   ad=2.32 as=2.32 pd=18.32 ps=18.32  $ 7 fingers of M1, as the replica
 
 .ends lna_mode

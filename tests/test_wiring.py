@@ -13,7 +13,7 @@ LEAF_PORTS = {
     "lna_esd_diodes": "PAD VDD VSS",
     "lna_esd_clamp":  "VDD VSS",
     "lna_decap":      "VDD VSS",
-    "lna_mode":       "EN LOWGAIN IREF IREFI ICORE ICAS IBUF LG LGB VDD VSS",
+    "lna_mode":       "EN LOWGAIN IREF IREFI ICORE ICAS IBUF LG VDD VSS",
 }
 
 
