@@ -98,6 +98,10 @@ let junction_n = v_knee + i_zap * (contact_n + metal_n)
 * Positive pulse to VSS: pfet junction into VDD, then the clamp; M1's gate
 * follows RFIN and its source sits at VSS. Negative pulse to VDD: the clamp,
 * then the nfet junction out of VSS; M1 sees the junction alone.
+* The low-gain path's switches (lna_lowgain) hang on GATE behind 3.6 pF,
+* against about 0.1 pF of their own junctions to VSS, and their gates sit
+* at VSS through 19 kohm, so their oxide sees at most GATE's own voltage to
+* VSS, which the same estimate bounds.
 let gate_pos_vss_est = clamp_path + junction_p
 let gate_neg_vdd_est = junction_n
 let gate_peak_est = gate_pos_vss_est
@@ -115,6 +119,7 @@ echo "rfin_junction_n_est_v = $&junction_n"
 echo "rfin_gate_pos_vss_est_v = $&gate_pos_vss_est"
 echo "rfin_gate_neg_vdd_est_v = $&gate_neg_vdd_est"
 echo "rfin_gate_peak_est_v = $&gate_peak_est"
+echo "rfin_lowgain_switch_est_v = $&gate_pos_vss_est"
 echo "rfin_oxide_margin_est_v = $&oxide_margin_est"
 .endc
 

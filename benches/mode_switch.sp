@@ -25,9 +25,8 @@ rcore    ICORE    0        100k
 rcas     ICAS     0        100k
 rbuf     IBUF     0        100k
 clg      LG       0        10f
-clgb     LGB      0        10f
 
-xmode  EN LOWGAIN IREF IREFI ICORE ICAS IBUF LG LGB VDD 0  lna_mode
+xmode  EN LOWGAIN IREF IREFI ICORE ICAS IBUF LG VDD 0  lna_mode
 
 .control
 set num_threads=1

@@ -50,9 +50,11 @@ xlgn3   LG      ENB     VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=
 * ------------------------------------------------------------------------------
 * The cascode gate goes to VSS, so M1 and M2 carry no current, and a diode
 * the size of the replica takes ICORE in its place, which holds the gate
-* bias and RFIN at their high-gain level.
+* bias and RFIN at their high-gain level. The diode's switch sits under its
+* source, because a switch at ICORE's 0.86 V had no overdrive at ss, 1.62 V
+* and -40 C, and RFIN rose to 1.59 V.
 xlgcas  ICAS    LG      VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, ICAS is 40 uA
-xsdsw   ICORE   LG      SDN     VSS  sky130_fd_pr__nfet_01v8  w=20 l=0.15 nf=10  ad=2.9 as=3.48 pd=22.9 ps=27.48  $ 12 mV at 400 uA, code 15
-xsd     SDN     SDN     VSS     VSS  sky130_fd_pr__nfet_01v8  w=14 l=0.15 nf=7   ad=2.32 as=2.32 pd=18.32 ps=18.32  $ 7 fingers of M1, as the replica
+xsd     ICORE   ICORE   SDN     VSS  sky130_fd_pr__nfet_01v8  w=14 l=0.15 nf=7   ad=2.32 as=2.32 pd=18.32 ps=18.32  $ 7 fingers of M1, as the replica
+xsdsw   SDN     LG      VSS     VSS  sky130_fd_pr__nfet_01v8  w=20 l=0.15 nf=10  ad=2.9 as=3.48 pd=22.9 ps=27.48  $ 8 mV at 400 uA, code 15
 
 .ends lna_mode

@@ -1248,3 +1248,82 @@ Each failure met while the sign-off was brought inside its time is listed with i
    * - merged figures 0.12 dB under the finger-by-finger ones in S21 at tt
      - the kit's body network of 50 ohm an instance, stated, not removed (Section 13.3); G* regenerated from the merged netlists.
 
+
+14. Low-gain and power-down modes
+=================================
+
+The macro has two static CMOS mode pins, EN and LOWGAIN, each buffered by one inverter pair in the drawn leaf lna_mode. With EN low the bias is cut off and the macro draws leakage alone. With EN high and LOWGAIN high, M1 is cut off at its cascode and a switched path in the drawn leaf lna_lowgain carries the signal from M1's gate to the follower and sets the input match. The production trim is done in high gain, and the same code serves both modes.
+
+14.1 Technique
+--------------
+
+Three techniques were built as first-cut transistors and simulated at tt, 25 C, 1.80 V and code 5 on the schematic leaves, in scratch copies of the project outside its benches. The first two are the candidates of the architecture's Section 9. The third was built after the first two had shown where each falls short. The figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure (schematic, tt, code 5)
+     - Passive bypass: RFIN to DRAIN through a switched 5.9 pF, gate shunted by 10.3 pF, DRAIN shunted by 50 ohm, M1's current steered from CASN to VDD
+     - Steering: M1's current steered from CASN to VDD by a second cascode of 360 um, switched path from GATE to DRAIN
+     - M1 cut off at its cascode, replica held by a stand-in diode, switched path from GATE to DRAIN with a gate shunt (chosen)
+   * - Low-gain S21 at 2.44 GHz
+     - -6.95 dB
+     - -6.66 dB
+     - -6.41 dB
+   * - Low-gain S11, worst of 2.40 to 2.48 GHz
+     - -14.1 dB
+     - -21.8 dB
+     - -13.3 dB
+   * - Low-gain input P1dB at 2.44 GHz
+     - +4.5 dBm
+     - +3.7 dBm (+1.4 dBm at ss, 1.62 V, -40 C)
+     - +4.4 dBm
+   * - M1's gate-source swing at +3 dBm
+     - 0.12 V peak
+     - 0.51 V peak, and M1 rectifies
+     - 0.68 V peak with no current in M1
+   * - Low-gain NF
+     - 10.7 dB
+     - 12.2 dB
+     - 12.0 dB
+   * - Low-gain supply power, small signal
+     - 21.3 mW
+     - 21.8 mW (52 mW at +3 dBm)
+     - 7.6 mW (7.7 mW at +3 dBm)
+   * - High-gain S21 less the same without the mode circuit
+     - -0.03 dB
+     - -0.15 dB
+     - -0.10 dB
+   * - High-gain NF less the same without the mode circuit
+     - +0.09 dB
+     - +0.08 dB
+     - +0.04 dB
+   * - Capacitance added on RFIN in high gain
+     - 19.9 fF
+     - none
+     - none
+   * - Series switch on-resistance over a +3 dBm cycle, ss, 1.62 V, -40 C
+     - 1.53 times its resting value
+     - 1.26 times
+     - see Section 14.4
+   * - Drawn leaves changed
+     - lna_amp gains a CASN port
+     - lna_amp gains a CASN port
+     - none
+
+The last column comes from the project's own benches (benches/lowgain.py and benches/stab.sp, `signoff sim --schematic` at tt), the first two from scratch decks of the same fixtures. The chosen technique is the third. The steering technique leaves M1 biased with a gate-source swing of 0.5 V at +3 dBm, so M1 rectifies and the supply power more than doubles under a strong signal, which the architecture's hazard list rules out. The passive bypass meets that hazard and has the lowest noise figure, but it puts a switch and 5.9 pF on RFIN at the limit of the 20 fF budget before any wiring, routes RFIN across the core to DRAIN, needs 13 MIM units of 27 um, and draws 21.3 mW because M1's current rises with its Vds once it is steered. The chosen technique cuts M1 off instead: lna_mode takes ICAS to VSS, so M2 and the replica's cascode carry no current, and a diode of the replica's size takes ICORE in the replica's place, so the gate bias and RFIN stay within 15 mV of their high-gain level. M1's gate then swings with no current behind it. The path from GATE to DRAIN supplies the real part of the input match that M1's gm gave. Its two 3.6 pF blocks keep the path's own susceptance off the gate, because the 0.9 pF of M1's gate in triode already leaves less than the match needs: with 1.8 pF blocks S11 was -10.4 dB, and the 420 ohm gate shunt adds the conductance that the path alone cannot give through the tank's 116 ohm. Nothing is added on RFIN, and no drawn leaf but the two new ones changes. Low-gain NF misses its 10 dB budget line by 2 dB in every technique that was tried; it is printed, and the load and the path's resistors dominate it.
+
+14.2 Power-down
+---------------
+
+With EN low, lna_mode opens the reference switch between the IREF pin and the DAC, pulls the DAC's mirror gate line and ICORE to VDD and takes ICAS and IBUF to VSS. Every DAC unit then has no gate drive, M2 and the replica's cascode are off, and the follower's sink is off. The gate and RFIN go to VDD through the 12.9 kohm bias resistor, not to VSS as the architecture first assumed. With RFIN pulled low instead, the protection pfet leaked 4.5 uA at ff, 1.98 V and 85 C through its channel, and with ICORE and ICAS both left open, the cascode gate discharged through its own diode in subthreshold and M1 and M2 still drew 5 uA 36 us after EN fell (scratch runs of the schematic macro at ff_hot). The LOWGAIN path is gated by EN, so that LG is low in power-down whatever LOWGAIN does.
+
+The powerdown bench holds the part at code 15 with LOWGAIN high and lets EN fall at 1 us, and takes the supply current over the last 5 us of a 40 us run. Its reference sink is an nfet mirror, as in the radio, because an ideal 20 uA sink drove the IREF pin below VSS and forced its current through the open switch (24 uA in the first run). The supply current was 0.28 uA at ff, 1.98 V and 85 C (schematic leaves of the modes, the others extracted). Of it, the DAC's pfets with no gate drive took 148 nA, lna_mode's gates 109 nA, the clamp 8 nA and M1 and M2 8 nA (a scratch run with a 0 V source in each leaf's VDD). The decoupling's gate tunnelling is not in the kit's cards. Its estimate of 1.5e-8 A/cm2 over 5182 um2 (Section 10.1) adds 0.8 pA, which the bench adds to its figure by hand.
+
+Wake-up from an EN edge is read by the wake bench: a -30 dBm tone in windows of 9.8 ns every 0.5 us after the edge, with the 47 pF block. The gate starts from VDD and falls to its bias through the 12.9 kohm resistor, so wake-up is the same 0.61 us time constant as the architecture's discharged gate, from the other side. It read 3.0 us at tt and 3.5 us at ss_cold (schematic).
+
+14.3 LOWGAIN edges
+------------------
+
+The lowgain_edges bench reads a -30 dBm tone in windows after each LOWGAIN edge, at code 5 with the 22 pF block. Into low gain the tone is within 0.5 dB of its final value at the first window (0.25 us), because M1's current stops as soon as the cascode gate falls. Back into high gain it took 1.0 to 1.5 us at tt, ss_cold, ss_hot and ff_cold (schematic), over the architecture's 1 us budget and under the 2 us row. The replica's cascode gate needs 0.13 us to rise again on ICAS's 40 uA into Cb, and in that time ICORE charges the replica's 1.8 pF towards VDD once the stand-in diode is switched off. The gate follows through the 12.9 kohm bias resistor and comes back with its 0.28 us time constant, so the tone first overshoots by 1.4 dB. The high-gain tone after the round trip read within 0.003 dB of before at every corner that was run.

@@ -45,10 +45,12 @@ proc device {type name x y hx hy args} {
 # them. Gates and drains come into the channel on metal1 bars, the gate on
 # the device's centre line and the drain 0.59 to its right, inside the ring.
 # The big reference switch sits alone at the right end, clear of the n-well,
-# and reaches into the channel.
+# and reaches into the channel. The low-gain switch and the stand-in diode
+# fill an extension at the left end, where there is no n-well.
 
+set left        13.0
 set pitch       2.1
-set width       20.5
+set width       [expr {$left + 20.5}]
 set vss_top     2.0
 set ring_bottom 1.9
 set ring_top    10.22
@@ -56,7 +58,7 @@ set ring_top    10.22
 set columns {A B C D E F G H}
 set k 0
 foreach column $columns {
-    set x($column) [expr {1.2 + $k * $pitch}]
+    set x($column) [expr {$left + 1.2 + $k * $pitch}]
     incr k
 }
 set x(I) [expr {$x(H) + 2.8}]
@@ -124,7 +126,6 @@ foreach {column p_name n_name input output} {
     A xenp1 xenn1 T5 ENB
     B xenp2 xenn2 ENB ENI
     C xlgp1 xlgn1 T3 T4
-    F xlbp  xlbn  T3 T5
 } {
     set p [pfet $p_name $column 0.84]
     set n [nfet $n_name $column]
@@ -156,6 +157,22 @@ drain $p [lindex $n 1]
 drain $n [lindex $p 1]
 via1 $x(E) $track(T4)
 via1 [expr {$x(E) + 0.59}] $track(T3)
+
+# ------------------------------------------------------------------------------
+# Cascode gate pull-down
+# ------------------------------------------------------------------------------
+# Column F holds an nfet alone. Its gate bar carries LG up to T3, out to the
+# switch bank on the IBUF row and down to the lower edge from under the
+# ICORE run.
+
+set drop_y 3.4
+set n [nfet xlgcas F]
+gate $n $track(T3)
+drain $n $track(T5)
+via1 $x(F) $track(T3)
+via1 $x(F) $track(IBUF)
+via1 $x(F) $drop_y
+via1 [expr {$x(F) + 0.59}] $track(T5)
 
 # ------------------------------------------------------------------------------
 # Bias power-down columns
@@ -191,6 +208,86 @@ rect metal1 [expr {$cx + 0.28}] [expr {$track(T3) - 0.34}] [expr {$cx + 1.6}] [e
 via1 [expr {$cx + 1.4}] $track(T3)
 
 # ------------------------------------------------------------------------------
+# Low-gain switch and stand-in diode
+# ------------------------------------------------------------------------------
+# Both are rows of 2 um fingers on the VSS rail, the ring's lower contact row
+# under the rail. Strips alternate between two metal2 buses, and the two
+# rows of gate pads are joined by a metal1 bar beyond the ring's right side.
+
+set finger_pitch 0.48
+set bank_y       [expr {$ring_bottom + 0.085}]
+set sdn_y        3.2
+set icore_y      4.0
+set source_y     4.2
+
+proc bank {name x0 nf} {
+    global bank_y
+    device nfet_01v8 $name $x0 $bank_y 0 0 \
+        w 2 l 0.15 nf $nf guard 1 topc 1 botc 1 viagb 100
+}
+
+proc strip {x0 k} {
+    global finger_pitch
+    return [expr {$x0 + 0.57 + $k * $finger_pitch}]
+}
+
+# via from strip k to the bus at y
+proc strip_via {x0 k y} {
+    set xs [strip $x0 $k]
+    rect metal1 [expr {$xs - 0.13}] [expr {$y - 0.2}] [expr {$xs + 0.13}] [expr {$y + 0.2}]
+    rect via1   [expr {$xs - 0.13}] [expr {$y - 0.15}] [expr {$xs + 0.13}] [expr {$y + 0.15}]
+}
+
+# Fingers 0, 2, ... are contacted below and 1, 3, ... above, so both pad
+# rows get a bar out to the join. Returns the join's centre.
+proc gate_join {x0 nf} {
+    global bank_y finger_pitch
+    set x1 [expr {$x0 + $nf * $finger_pitch + 1.49}]
+    set x2 [expr {$x1 + 0.4}]
+    rect metal1 [expr {$x0 + 0.665}] [expr {$bank_y + 0.395}] $x2 [expr {$bank_y + 0.625}]
+    rect metal1 [expr {$x0 + 1.145}] [expr {$bank_y + 2.945}] $x2 [expr {$bank_y + 3.175}]
+    rect metal1 $x1 [expr {$bank_y + 0.395}] $x2 [expr {$bank_y + 3.175}]
+    return [expr {$x1 + 0.2}]
+}
+
+# switch, sources on even strips to VSS, drains on odd strips to SDN
+set switch_x 0.6
+bank xsdsw $switch_x 10
+set switch_join [gate_join $switch_x 10]
+for {set k 0} {$k <= 10} {incr k} {
+    strip_via $switch_x $k [expr {$k % 2 ? $sdn_y : $source_y}]
+}
+via1 $switch_join $track(IBUF)
+
+# switch sources down to the VSS rail
+rect metal2 0.2 [expr {$source_y - 0.2}] [expr {[strip $switch_x 10] + 0.13}] [expr {$source_y + 0.2}]
+rect metal2 0.2 0.8 0.6 [expr {$source_y + 0.2}]
+via1 0.4 1.0
+
+# stand-in diode, sources on even strips to SDN, drains and gates on ICORE
+set diode_x 7.74
+bank xsd $diode_x 7
+set diode_join [gate_join $diode_x 7]
+for {set k 0} {$k <= 7} {incr k} {
+    strip_via $diode_x $k [expr {$k % 2 ? $icore_y : $sdn_y}]
+}
+via1 $diode_join $icore_y
+
+# SDN bus across both banks
+rect metal2 [expr {[strip $switch_x 1] - 0.13}] [expr {$sdn_y - 0.2}] [expr {[strip $diode_x 6] + 0.13}] [expr {$sdn_y + 0.2}]
+
+# ICORE comes down from T4 to its run on a metal1 jog between columns G
+# and H, because the ICAS track lies between the two.
+set jog_x [expr {$x(G) + 1.26}]
+via1 $jog_x $track(T4)
+via1 $jog_x $icore_y
+rect metal1 [expr {$jog_x - 0.2}] $icore_y [expr {$jog_x + 0.2}] $track(T4)
+rect metal2 [expr {[strip $diode_x 1] - 0.13}] [expr {$icore_y - 0.2}] [expr {$jog_x + 0.2}] [expr {$icore_y + 0.2}]
+
+# LG from column F to the switch gate
+rect metal2 [expr {$switch_join - 0.2}] [expr {$track(IBUF) - 0.2}] [expr {$x(F) + 0.2}] [expr {$track(IBUF) + 0.2}]
+
+# ------------------------------------------------------------------------------
 # Channel
 # ------------------------------------------------------------------------------
 
@@ -202,14 +299,13 @@ track ENI  [expr {$x(B) + 0.39}] [expr {$x(I) + 0.2}]
 track T4   [expr {$x(C) + 0.39}] [expr {$x(E) + 0.2}]
 track T3   [expr {$x(D) + 0.39}] [expr {$x(F) + 0.2}]
 track T3   [expr {$x(G) + 0.39}] $right
-track T4   [expr {$x(H) + 0.39}] $right
-track T5   [expr {$x(G) + 0.39}] $right
+track T4   [expr {$jog_x - 0.2}] $right
+track T5   [expr {$x(F) + 0.39}] $right
 track IBUF [expr {$x(H) + 0.39}] $right
 track IREF [expr {$x(I) - 1.6}] $right
 
-# LG and LGB down over the VSS rail to the lower edge
-rect metal2 [expr {$x(F) - 0.15}] 0 [expr {$x(F) + 0.15}] $track(T3)
-rect metal2 [expr {$x(F) + 0.44}] 0 [expr {$x(F) + 0.74}] $track(T5)
+# LG down over the VSS rail to the lower edge
+rect metal2 [expr {$x(F) - 0.15}] 0 [expr {$x(F) + 0.15}] $drop_y
 
 # ------------------------------------------------------------------------------
 # Rails and well
@@ -230,9 +326,8 @@ foreach {net index row} {IREF 3 IREF IREFI 4 T3 ICORE 5 T4 ICAS 6 T5 IBUF 7 IBUF
     pin $net $index metal2 [expr {$right - 0.4}] [expr {$track($row) - 0.2}] $right [expr {$track($row) + 0.2}]
 }
 pin LG       8 metal2 [expr {$x(F) - 0.15}] 0 [expr {$x(F) + 0.15}] 0.4
-pin LGB      9 metal2 [expr {$x(F) + 0.44}] 0 [expr {$x(F) + 0.74}] 0.4
-pin VDD     10 metal1 0 [expr {$ring_top + 0.4}] $width [expr {$ring_top + 1.9}]
-pin VSS     11 metal1 0 0 $width 1.5
+pin VDD      9 metal1 0 [expr {$ring_top + 0.4}] $width [expr {$ring_top + 1.9}]
+pin VSS     10 metal1 0 0 $width 1.5
 
 save lna_mode
 # Boundary shapes of the generator cells are not written, as in the trim DAC.
