@@ -355,3 +355,49 @@ A review of the drawn macro with its package and repairs measured the GDS (cut c
      - fixed
      - The refusal must name the chosen code as nearest, 0.51 dB to either side of codes 0, 1 and 2, with the tester's readings in both orders.
      - tests/test_trim.py::test_residual_limit_between_codes
+
+7. Review of the package and modes plan
+=======================================
+
+The package and modes sections of the plan were read by a reviewer who had no part in them, by hand calculation with the kit's model cards, and the plan was fixed before the modes were built. The cases are listed below with what was built and the row or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 8 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - State
+     - Fix or reason
+     - Covered by
+   * - D1
+     - A power-down budget of 1 uA beside a clamp budgeted at 8 uA cannot hold, and a MOS decoupling's gate leakage does not simulate with the kit's cards.
+     - serious
+     - fixed
+     - The budget starts from the drawn clamp's 0.008 uA. lna_mode cuts the reference off, pulls the DAC's gate line and ICORE to VDD and takes ICAS and IBUF to VSS, so the gate and RFIN rise to VDD, where the protection pfet stops leaking. The decoupling's estimate (1.5e-8 A/cm2 over 5182 um2) is added by hand in the bench.
+     - powerdown_current row at 1.98 V and 85 C on every process corner; design notes, Section 14.2; the planted fault mode_nor_enable
+   * - D2
+     - An nMOS series switch with its channel at mid-rail has almost no overdrive at ss, 1.62 V, -40 C, and a transmission gate does not help.
+     - serious
+     - fixed
+     - The low-gain path's switch sits between two DC blocks with its channel at VSS through 19 kohm and its gate fed from LG through 19 kohm, so it has the whole supply as overdrive and its gate follows the signal. The stand-in diode's switch moved under the diode's source, because at ICORE's 0.86 V it had no overdrive at ss_cold and RFIN rose to 1.59 V in low gain.
+     - switch_ron row of signoff/lna_lowgain.toml at ss_cold; lowgain_p1db row at every corner
+   * - D3
+     - With the follower at 4 mA, -5 dB of low-gain S21 gives +2.4 dBm input P1dB; a bypass that leaves M1 on does not attenuate ahead of it.
+     - moderate
+     - fixed
+     - M1 is cut off at its cascode in low gain, so it carries no current whatever its gate swing, and the low-gain S21 is near -6.5 dB. The power falls to the follower's and the bias's.
+     - gain_step, lowgain_p1db and lowgain_power rows; design notes, Section 14.1
+   * - D4
+     - "RFIN at 0.6 to 1.0 V in every mode" contradicts a power-down in which the gate discharges.
+     - moderate
+     - fixed
+     - The DC level holds in high and low gain, where the stand-in diode keeps the gate bias within 20 mV. In power-down the gate and RFIN go to VDD, and wake-up starts from there through the same 12.9 kohm and 47 pF.
+     - wakeup_en row at every corner; lowgain bench's printed RFIN levels
+   * - D5
+     - A low-gain mu budget of 1.5 from 100 MHz is unreachable, because the output's 5 pF coupling holds mu near 1.02 there.
+     - moderate
+     - fixed
+     - The row holds at least 1 from 100 MHz, on the 1 ohm feed and in the package.
+     - lowgain_stability and package_lowgain_mu rows at codes 0 and 15

@@ -144,8 +144,8 @@ place_leaf xdecap lna_decap      270 253.12   0.00
 
 # The mode leaf lies 2 um under the DAC, its right edge short of the DAC's
 # IREF pin. It is mirrored in y, so that its VSS rail faces the DAC and LG
-# and LGB leave at its top edge, and the core grows below y 0.
-place_leaf xmode  lna_mode       v   106.50   5.42
+# leaves at its top edge, and the core grows below y 0.
+place_leaf xmode  lna_mode       v    93.50   5.42
 
 # ------------------------------------------------------------------------------
 # Substrate islands
