@@ -11,7 +11,7 @@ CORNER  ?= tt
 
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES  := lna_amp lna_buffer lna_trim_dac lna_esd_diodes lna_esd_clamp lna_decap lna_mode
-DRAWN   := $(basename $(notdir $(wildcard $(addprefix layout/,$(addsuffix .tcl,$(LEAVES) lna_core)))))
+DRAWN   := $(basename $(notdir $(wildcard $(addprefix layout/,$(addsuffix .tcl,$(LEAVES) lna_lowgain lna_core)))))
 
 all: test signoff
 

@@ -19,9 +19,11 @@ xmf   TAP    FBG    FBSW   VSS  sky130_fd_pr__nfet_01v8  w=20 l=0.15 nf=10   ad=
 xrfg  LG     FBG    VSS         sky130_fd_pr__res_high_po   w=0.35 l=18.5  $ 19 kohm, gate follows the channel
 xrsw  FBSW   VSS    VSS         sky130_fd_pr__res_high_po   w=0.35 l=18.5  $ 19 kohm, channel at VSS
 * Two resistors in parallel, because one of the widest stripe is 73 ohm
-* from its end regions alone.
-xrfl1 FBSW   FBC    VSS         sky130_fd_pr__res_high_po   w=5.73 l=0.5   $ 101 ohm each, 50 ohm with the other, sets low-gain S21 near -6.6 dB
-xrfl2 FBSW   FBC    VSS         sky130_fd_pr__res_high_po   w=5.73 l=0.5
+* from its end regions alone. L is 0.51 um here and in xrsh, because the
+* generator draws the body 0.16 um shorter than l and xhrpoly must be
+* 0.35 um across (P+poly.1a).
+xrfl1 FBSW   FBC    VSS         sky130_fd_pr__res_high_po   w=5.73 l=0.51  $ 102 ohm each, 51 ohm with the other, sets low-gain S21 near -6.6 dB
+xrfl2 FBSW   FBC    VSS         sky130_fd_pr__res_high_po   w=5.73 l=0.51
 * DRAIN takes the top plates, so that the bottom plates' substrate
 * capacitance does not load the tank.
 xcy1  DRAIN  FBC                sky130_fd_pr__cap_mim_m3_1  w=30 l=30  $ 3.6 pF in all
@@ -32,7 +34,7 @@ xcy2  DRAIN  FBC                sky130_fd_pr__cap_mim_m3_1  w=30 l=30
 * ------------------------------------------------------------------------------
 * 420 ohm from the blocked gate to VSS in low gain adds the conductance that
 * the path alone cannot give through the tank's 116 ohm.
-xrsh  TAP    SHN    VSS         sky130_fd_pr__res_high_po   w=1.41 l=0.5   $ 420 ohm, S11 -11.1 dB against -10.4 dB without it (schematic, tt)
+xrsh  TAP    SHN    VSS         sky130_fd_pr__res_high_po   w=1.41 l=0.51  $ 420 ohm, S11 -11.1 dB against -10.4 dB without it (schematic, tt)
 xmsh  SHN    FBG    VSS    VSS  sky130_fd_pr__nfet_01v8  w=10 l=0.15 nf=5    ad=1.45 as=2.32 pd=11.45 ps=18.32   $ 80 ohm, under a fifth of the shunt
 
 .ends lna_lowgain

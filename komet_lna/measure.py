@@ -87,6 +87,57 @@ def least_in_band(freq_hz, values, low_hz, high_hz):
 
 
 # ------------------------------------------------------------------------------
+# Switch on-resistance
+# ------------------------------------------------------------------------------
+
+def on_resistance(time_s, voltage, current, period_s, cycles=4, fraction=0.3):
+    """Instantaneous voltage over current of a switch in the last whole cycles.
+
+    Only the points whose current exceeds the given fraction of its peak in
+    those cycles are kept, so the zero crossings do not divide by nothing.
+    """
+    time = _real_array("time", time_s)
+    volts = _real_array("voltage", voltage)
+    amps = _real_array("current", current)
+    if time.ndim != 1 or volts.shape != time.shape or amps.shape != time.shape:
+        raise MeasureError(f"{time.size} times for {volts.size} voltages and {amps.size} currents")
+    if not all(np.all(np.isfinite(array)) for array in (time, volts, amps)):
+        raise MeasureError("time, voltage or current is not finite")
+    if not period_s > 0:
+        raise MeasureError("the period must be positive")
+
+    whole = min(cycles, math.floor((time[-1] - time[0]) / period_s * (1 + 1e-9)))
+    if whole < 1:
+        raise MeasureError(f"{time[-1] - time[0]:g} s holds no whole cycle of {period_s:g} s")
+    window = time >= time[-1] - whole * period_s
+    peak = np.max(np.abs(amps[window]))
+    if peak == 0:
+        raise MeasureError("the switch carries no current")
+
+    kept = window & (np.abs(amps) > fraction * peak)
+    resistance = volts[kept] / amps[kept]
+    if np.any(resistance <= 0):
+        raise MeasureError("voltage and current have opposite signs")
+    return resistance
+
+
+def switch_on_resistance(rest_path, large_path, period_s):
+    """Resting and largest on-resistance of a switch, and their ratio.
+
+    Each file holds `wrdata FILE vds ids` of a transient: the resting value
+    is the median over a small signal, the largest is taken over the large
+    signal.
+    """
+    readings = []
+    for path in (rest_path, large_path):
+        data = read_wrdata(path, ["vds", "ids"], scale="time")
+        readings.append(on_resistance(data["time"], data["vds"], data["ids"], period_s))
+    rest = float(np.median(readings[0]))
+    largest = float(np.max(readings[1]))
+    return rest, largest, largest / rest
+
+
+# ------------------------------------------------------------------------------
 # ngspice wrdata files
 # ------------------------------------------------------------------------------
 # wrdata writes each vector as a copy of the scale followed by one column if it
