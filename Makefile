@@ -10,8 +10,8 @@ CORNER  ?= tt
 .PHONY: all setup test signoff sim crossings typical wiring rebuilt records noise plots layout merged compare clean
 
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LEAVES  := lna_amp lna_buffer lna_trim_dac lna_esd_diodes lna_esd_clamp lna_decap lna_mode
-DRAWN   := $(basename $(notdir $(wildcard $(addprefix layout/,$(addsuffix .tcl,$(LEAVES) lna_lowgain lna_core)))))
+LEAVES  := lna_amp lna_buffer lna_trim_dac lna_esd_diodes lna_esd_clamp lna_decap lna_mode lna_lowgain
+DRAWN   := $(basename $(notdir $(wildcard $(addprefix layout/,$(addsuffix .tcl,$(LEAVES) lna_core)))))
 
 all: test signoff
 

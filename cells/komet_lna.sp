@@ -41,7 +41,7 @@ xlow    GATE   DRAIN  LG     VSS    lna_lowgain
 * ------------------------------------------------------------------------------
 * Wiring between the drawn leaves, extracted from the drawn core
 * ------------------------------------------------------------------------------
-xwiring RFIN   GATE   SOURCE DRAIN  RFOUT ICORE ICAS IBUF IREFI VSS  lna_core_wiring
+xwiring RFIN   GATE   SOURCE DRAIN  RFOUT ICORE ICAS IBUF IREFI LG  VSS  lna_core_wiring
 
 * Clamp rails, fingers and contacts, from the port labels of the drawn clamp
 * to its diffusion, with the kit's high contact and sheet resistances (design

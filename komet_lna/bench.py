@@ -17,7 +17,7 @@ ROOT   = Path(__file__).resolve().parents[1]
 MACRO  = ROOT / "cells" / "komet_lna.sp"
 KIT_LIB = "libs.tech/combined/sky130.lib.spice"
 CELLS  = ("lna_amp", "lna_buffer", "lna_trim_dac", "lna_esd_diodes", "lna_esd_clamp", "lna_decap",
-          "lna_mode")
+          "lna_mode", "lna_lowgain")
 
 ESD_LINE = re.compile(r"^xesd\s+RFIN\s+VDD\s+VSS\s+lna_esd_diodes\s*$", re.M)
 

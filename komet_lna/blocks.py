@@ -57,7 +57,7 @@ TOPOLOGY = {
     "xclamp":       ("CLAMPVDD", "CLAMPVSS", "lna_esd_clamp"),
     "xdecap":       ("DECAPVDD", "VSS", "lna_decap"),
     "xwiring":      ("RFIN", "GATE", "SOURCE", "DRAIN", "RFOUT", "ICORE", "ICAS", "IBUF",
-                     "IREFI", "VSS", "lna_core_wiring"),
+                     "IREFI", "LG", "VSS", "lna_core_wiring"),
     "rw_clamp_vdd": ("VDD", "CLAMPVDD"),
     "rw_clamp_vss": ("CLAMPVSS", "VSS"),
     "rw_decap":     ("VDD", "DECAPVDD"),
@@ -209,7 +209,7 @@ lchoke_drain  ldout  drain  1
 lchoke_in     drain  in  1
 xbuf          in  rfout  ibuf  vdd  0  lna_buffer
 
-xwiring       pad gate source drain rfout icore icas ibuf iref_dut 0 lna_core_wiring
+xwiring       pad gate source drain rfout icore icas ibuf iref_dut 0 0 lna_core_wiring
 """
 
 

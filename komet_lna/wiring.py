@@ -22,18 +22,19 @@ CORE   = "lna_core"
 # Core nets between leaves, with the leaf ports on them
 NETS = {
     "RFIN":   [("xesd", "PAD")],
-    "GATE":   [("xamp", "GATE")],
+    "GATE":   [("xamp", "GATE"), ("xlow", "GATE")],
     "SOURCE": [("xamp", "SOURCE")],
-    "DRAIN":  [("xamp", "DRAIN"), ("xbuf", "IN")],
+    "DRAIN":  [("xamp", "DRAIN"), ("xbuf", "IN"), ("xlow", "DRAIN")],
     "RFOUT":  [("xbuf", "OUT")],
     "ICORE":  [("xamp", "IBIAS"), ("xdac", "ICORE"), ("xmode", "ICORE")],
     "ICAS":   [("xamp", "ICAS"), ("xdac", "ICAS"), ("xmode", "ICAS")],
     "IBUF":   [("xbuf", "IBIAS"), ("xdac", "IBUF"), ("xmode", "IBUF")],
     "IREFI":  [("xdac", "IREF"), ("xmode", "IREFI")],
+    "LG":     [("xmode", "LG"), ("xlow", "LG")],
 }
 LEAVES = {"xamp": "lna_amp", "xbuf": "lna_buffer", "xdac": "lna_trim_dac",
           "xesd": "lna_esd_diodes", "xclamp": "lna_esd_clamp", "xdecap": "lna_decap",
-          "xmode": "lna_mode"}
+          "xmode": "lna_mode", "xlow": "lna_lowgain"}
 
 _CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 _SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}

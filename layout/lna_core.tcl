@@ -1,5 +1,5 @@
 # ==============================================================================
-# lna_core.tcl  drawn core: the seven leaves placed and wired
+# lna_core.tcl  drawn core: the eight leaves placed and wired
 # ==============================================================================
 
 load lna_core -force
@@ -7,7 +7,7 @@ units microns
 snap internal
 drc off
 
-foreach leaf {lna_amp lna_buffer lna_trim_dac lna_esd_diodes lna_esd_clamp lna_decap lna_mode} {
+foreach leaf {lna_amp lna_buffer lna_trim_dac lna_esd_diodes lna_esd_clamp lna_decap lna_mode lna_lowgain} {
     gds read ../../gds/$leaf.gds
 }
 load lna_core
@@ -147,6 +147,10 @@ place_leaf xdecap lna_decap      270 253.12   0.00
 # leaves at its top edge, and the core grows below y 0.
 place_leaf xmode  lna_mode       v    93.50   5.42
 
+# The low-gain leaf stands over the amplifier, mirrored in y, so that its
+# GATE and DRAIN pins face the amplifier's from 4 um above its top edge.
+place_leaf xlow   lna_lowgain    v    30.00 208.80
+
 # ------------------------------------------------------------------------------
 # Substrate islands
 # ------------------------------------------------------------------------------
@@ -162,7 +166,7 @@ lassign [leaf_layer xamp isosub] cb_x1 cb_y1 cb_x2 cb_y2
 rect    isosub $amp_x1 $amp_y1 $amp_x2 $amp_y2
 unpaint isosub [expr {$buf_x1 - 1.0}] [expr {$buf_y1 - 1.0}] $buf_x2 $buf_y2
 unpaint isosub [expr {$cb_x1 - 1.0}] [expr {$cb_y1 - 1.0}] [expr {$cb_x2 + 1.0}] [expr {$cb_y2 + 1.0}]
-foreach name {xbuf xdac xesd xdecap xmode} {
+foreach name {xbuf xdac xesd xdecap xmode xlow} {
     rect isosub {*}[leaf_outline $name]
 }
 
@@ -369,6 +373,70 @@ lassign [leaf_pin xmode EN]      en_x1 en_y1 en_x2 en_y2
 lassign [leaf_pin xmode LOWGAIN] low_x1 low_y1 low_x2 low_y2
 rect metal2 [expr {$en_x1 - 2.0}] $en_y1 $en_x2 $en_y2
 rect metal2 [expr {$low_x1 - 1.0}] $low_y1 $low_x2 $low_y2
+
+# ------------------------------------------------------------------------------
+# Low-gain leaf
+# ------------------------------------------------------------------------------
+# GATE and DRAIN reach the amplifier on metal5, which nothing else in the
+# core uses there, each from a metal4 pad in the gap under the leaf: GATE
+# down to the amplifier's GATE pin, DRAIN down to the amplifier's DRAIN pin,
+# which lies clear of the VDD plate above it.
+lassign [leaf_pin xlow GATE]  lgate_x1 lgate_y1 lgate_x2 lgate_y2
+lassign [leaf_pin xlow DRAIN] ldrain_x1 ldrain_y1 ldrain_x2 ldrain_y2
+lassign [leaf_pin xlow LG]    llg_x1 llg_y1 llg_x2 llg_y2
+lassign [leaf_pin xlow VSS]   lvss_x1 lvss_y1 lvss_x2 lvss_y2
+lassign [leaf_pin xamp GATE]  agate_x1 agate_y1 agate_x2 agate_y2
+lassign [leaf_pin xamp DRAIN] adrain_x1 adrain_y1 adrain_x2 adrain_y2
+lassign [leaf_pin xmode LG]   mlg_x1 mlg_y1 mlg_x2 mlg_y2
+
+# Every metal is painted before the cuts on it, because metal painted over
+# a via in Magic replaces the via, and each via area is large enough for
+# Magic to write one cut in it.
+set gate_cx   [expr {($lgate_x1 + $lgate_x2) / 2.0}]
+set drain_cx  [expr {($ldrain_x1 + $ldrain_x2) / 2.0}]
+set agate_cx  [expr {($agate_x1 + $agate_x2) / 2.0}]
+set agate_cy  [expr {($agate_y1 + $agate_y2) / 2.0}]
+set adrain_cx [expr {($adrain_x1 + $adrain_x2) / 2.0}]
+set adrain_cy [expr {($adrain_y1 + $adrain_y2) / 2.0}]
+
+foreach {cx y_top} [list $gate_cx $lgate_y2 $drain_cx $ldrain_y2] {
+    rect metal4 [expr {$cx - 0.8}] [expr {$y_top - 3.4}] [expr {$cx + 0.8}] $y_top
+}
+rect metal5 [expr {$gate_cx - 0.8}] [expr {$agate_cy - 0.8}] [expr {$gate_cx + 0.8}] [expr {$lgate_y2 - 1.4}]
+rect metal5 [expr {$gate_cx - 0.8}] [expr {$agate_cy - 0.8}] [expr {$agate_cx + 0.8}] [expr {$agate_cy + 0.8}]
+rect metal4 [expr {$adrain_cx - 0.8}] [expr {$adrain_y1 - 0.2}] [expr {$adrain_cx + 0.8}] [expr {$adrain_y2 - 0.05}]
+rect metal5 [expr {$drain_cx - 0.8}] [expr {$ldrain_y2 - 3.0}] [expr {$adrain_cx + 0.8}] [expr {$ldrain_y2 - 1.4}]
+rect metal5 [expr {$adrain_cx - 0.8}] [expr {$adrain_cy - 0.8}] [expr {$adrain_cx + 0.8}] [expr {$ldrain_y2 - 1.4}]
+
+foreach {cx y_top} [list $gate_cx $lgate_y2 $drain_cx $ldrain_y2] {
+    rect via4 [expr {$cx - 0.7}] [expr {$y_top - 2.9}] [expr {$cx + 0.7}] [expr {$y_top - 1.5}]
+}
+rect via4 [expr {$agate_cx - 0.7}] [expr {$agate_cy - 0.7}] [expr {$agate_cx + 0.7}] [expr {$agate_cy + 0.7}]
+rect via3 [expr {$adrain_cx - 0.2}] [expr {$adrain_y1 + 0.2}] [expr {$adrain_cx + 0.2}] [expr {$adrain_y2 - 0.2}]
+rect via4 [expr {$adrain_cx - 0.7}] [expr {$adrain_cy - 0.7}] [expr {$adrain_cx + 0.7}] [expr {$adrain_cy + 0.7}]
+
+# LG from the mode leaf under the DAC, left along the gap under the DAC on
+# metal3 and up the core's west edge on metal2, clear of every leaf.
+set west_x1 -2.2
+set west_x2 -1.8
+set lg_y1   [expr {$mlg_y2 + 0.48}]
+set lg_y2   [expr {$lg_y1 + 0.4}]
+rect metal2 $mlg_x1 $mlg_y1 $mlg_x2 [expr {$lg_y2 + 0.1}]
+rect metal3 $west_x1 [expr {$lg_y1 - 0.04}] $mlg_x2 [expr {$lg_y2 + 0.04}]
+rect metal2 $west_x1 $lg_y1 $west_x2 $llg_y2
+rect metal2 $west_x1 $llg_y1 $llg_x2 $llg_y2
+via_area via2 metal2 metal3 [expr {$mlg_x1 - 0.07}] [expr {$lg_y1 - 0.02}] [expr {$mlg_x2 + 0.07}] [expr {$lg_y2 + 0.02}]
+via_area via2 metal2 metal3 [expr {$west_x1 - 0.02}] [expr {$lg_y1 - 0.02}] [expr {$west_x2 + 0.02}] [expr {$lg_y2 + 0.02}]
+
+# VSS from the leaf's rail, at the top, down the west edge on metal3 to the
+# VSS rail between the amplifier and the DAC
+set tie_x1 -6.0
+set tie_x2 -4.0
+rect metal3 $tie_x1 $rail_y1 $avss_x1 $rail_y2
+rect metal3 $tie_x1 $rail_y1 $tie_x2 $lvss_y2
+rect metal3 $tie_x1 $lvss_y1 [expr {$lvss_x1 + 2.0}] $lvss_y2
+via_area via1 metal1 metal2 [expr {$lvss_x1 + 0.3}] [expr {$lvss_y1 + 0.3}] [expr {$lvss_x1 + 1.7}] [expr {$lvss_y2 - 0.3}]
+rect via2 [expr {$lvss_x1 + 0.3}] [expr {$lvss_y1 + 0.3}] [expr {$lvss_x1 + 1.7}] [expr {$lvss_y2 - 0.3}]
 
 # ------------------------------------------------------------------------------
 # Ports

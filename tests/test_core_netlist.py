@@ -7,7 +7,7 @@ from pathlib import Path
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
 LEAVES = {"lna_amp", "lna_buffer", "lna_trim_dac", "lna_esd_diodes", "lna_esd_clamp", "lna_decap",
-          "lna_mode"}
+          "lna_mode", "lna_lowgain"}
 
 # Nets of the macro that are the core's through parts the core does not draw:
 # the clamp's rail resistors and the decoupling's series resistor stand for

@@ -14,6 +14,7 @@ LEAF_PORTS = {
     "lna_esd_clamp":  "VDD VSS",
     "lna_decap":      "VDD VSS",
     "lna_mode":       "EN LOWGAIN IREF IREFI ICORE ICAS IBUF LG VDD VSS",
+    "lna_lowgain":    "GATE DRAIN LG VSS",
 }
 
 
