@@ -196,8 +196,10 @@ xdecap        decapvdd 0 lna_decap
 xesd          pad  vdd  0  lna_esd_diodes
 lchoke_pad    pad  gate  1
 
-* core with Ls
+* core with Ls, and the low-gain path from GATE to DRAIN as high gain
+* leaves it, switched off with LG at VSS
 xamp          gate source drain icore icas vdd 0 lna_amp
+xlow          gate drain 0 0 lna_lowgain
 xls           source sense  lna_inductor  l={lumped.ls_h:.6g}
 vsense        sense  0  dc 0
 

@@ -6,24 +6,24 @@
 # merged, on the kit's typical models at 25 C and 1.80 V. Do not edit by hand.
 
 # S21 at 2.44 GHz and code 5, dB
-TARGET_DB = 14.9686
+TARGET_DB = 14.1851
 
 # S21 at 2.44 GHz against code, dB relative to code 5
 SHAPE_DB = (
-    -2.5656,   # code  0
-    -1.7900,   # code  1
-    -1.1905,   # code  2
-    -0.7127,   # code  3
-    -0.3231,   # code  4
+    -2.5449,   # code  0
+    -1.7760,   # code  1
+    -1.1813,   # code  2
+    -0.7072,   # code  3
+    -0.3207,   # code  4
     +0.0000,   # code  5
-    +0.2717,   # code  6
-    +0.5024,   # code  7
-    +0.7001,   # code  8
-    +0.8703,   # code  9
-    +1.0176,   # code 10
-    +1.1453,   # code 11
-    +1.2561,   # code 12
-    +1.3521,   # code 13
-    +1.4348,   # code 14
-    +1.5056,   # code 15
+    +0.2695,   # code  6
+    +0.4985,   # code  7
+    +0.6945,   # code  8
+    +0.8633,   # code  9
+    +1.0092,   # code 10
+    +1.1358,   # code 11
+    +1.2242,   # code 12
+    +1.3190,   # code 13
+    +1.4006,   # code 14
+    +1.4704,   # code 15
 )

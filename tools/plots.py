@@ -61,7 +61,7 @@ LAYERS = [
     ("89/44", "capm",  "#e377c2"),
 ]
 CORE_CELL   = "lna_core"
-CORE_SIZE   = (253.1, 175.5)    # um, drawn outline
+CORE_SIZE   = (259.1, 215.5)    # um, drawn outline
 CORE_PIXELS = 900               # width of KLayout's picture
 
 PNG = {"dpi": 100, "metadata": {"Software": None}}
@@ -244,7 +244,8 @@ height = round(int(width) * box.height() / box.width())
 view.save_image_with_options(output, int(width), height, 0, 1, 0, box, False)
 used = [layout.get_info(index).to_s() for index in layout.layer_indexes()
         if not cell.bbox_per_layer(index).empty()]
-print(json.dumps({"width": box.width(), "height": box.height(), "layers": used}))
+print(json.dumps({"left": box.left, "bottom": box.bottom, "width": box.width(),
+                  "height": box.height(), "layers": used}))
 """
 
 
@@ -262,13 +263,14 @@ def render_core():
         raise PlotError(f"KLayout could not draw {gds}:\n{done.stdout}{done.stderr}")
     found = json.loads(done.stdout.strip().splitlines()[-1])
     size = (found["width"], found["height"])
+    origin = (found["left"], found["bottom"])
     if any(abs(drawn - expected) > 1.0 for drawn, expected in zip(size, CORE_SIZE)):
         raise PlotError(f"{gds}: {CORE_CELL} is {size[0]:.2f} x {size[1]:.2f} um, "
                         f"not {CORE_SIZE[0]:g} x {CORE_SIZE[1]:g} um")
     missing = [source for source, *_ in LAYERS if source not in found["layers"]]
     if missing:
         raise PlotError(f"{gds}: no shapes on layers {', '.join(missing)}")
-    return plt.imread(image), size
+    return plt.imread(image), size, origin
 
 
 # ------------------------------------------------------------------------------
@@ -365,9 +367,10 @@ def plot_esd(waveforms):
     return save(figure, "vdd_esd_pulse.png")
 
 
-def plot_core(image, size):
+def plot_core(image, size, origin):
     figure, axes = plt.subplots(figsize=(8, 5))
-    axes.imshow(image, extent=(0, size[0], 0, size[1]), interpolation="antialiased")
+    axes.imshow(image, extent=(origin[0], origin[0] + size[0], origin[1], origin[1] + size[1]),
+                interpolation="antialiased")
     axes.set_xlabel("x (µm)")
     axes.set_ylabel("y (µm)")
     axes.set_title(f"Drawn core {CORE_CELL}, {size[0]:.0f} x {size[1]:.0f} µm")
@@ -431,7 +434,7 @@ def main():
     waveforms = {}
     for corner in ("ss_hot", "tt"):
         waveforms[corner] = esd_waveform(headers[corner], netlist, corner)
-    image, size = render_core()
+    image, size, origin = render_core()
 
     trimmed = {}
     for corner, (tester, gains) in corners.items():
@@ -477,7 +480,7 @@ def main():
         plot_sparameters(frequency, sparameters, noise_frequency, nf_db, package),
         plot_gain_vs_code(by_temp, model),
         plot_esd(waveforms),
-        plot_core(image, size),
+        plot_core(image, size, origin),
         plot_after_trim(trimmed),
     ]
     for path in paths:

@@ -8,11 +8,13 @@ komet-lna is the 2.44 GHz receive low-noise amplifier of a SKY130 wireless micro
                                     Ld  (Q 10)
                                      |
  RFIN --+-- Lg -- Rg -- GATE [lna_amp] DRAIN ----- IN [lna_buffer] OUT --- RFOUT --- 50 ohm
-        |                  SOURCE  IBIAS ICAS          IBIAS
-  pad 161 fF                 |       ^    ^              ^
-  [lna_esd_diodes]           Ls      |    |              |
-        |                    |     ICORE ICAS           IBUF
-       VSS                  VSS    [lna_trim_dac] <--- IREF, TRIM[3:0]
+        |                 |  SOURCE  IBIAS ICAS     |     IBIAS
+  pad 161 fF              |    |       ^    ^       |       ^
+  [lna_esd_diodes]        +-[lna_lowgain]-----------+       |
+        |                    Ls      |    |         LG      |
+       VSS                   |     ICORE ICAS       |      IBUF
+                            VSS    [lna_trim_dac] <-+-- IREF, TRIM[3:0]
+                                   [lna_mode]     <--- EN, LOWGAIN
                                    [lna_esd_clamp] from VDD to VSS
                                    [lna_decap]     from VDD to VSS
 ```
