@@ -11,9 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from komet_lna import bench
-from komet_lna.linearity import source_emf
-from komet_lna.measure import read_wrdata
-from komet_lna.windows import STEP_S, settling_time, tone_lines, window_amplitudes
+from komet_lna.windows import settling_time
 
 NOMINAL_CODE = 5
 TONE_DBM     = -30.0
@@ -28,34 +26,13 @@ FALL_S   = 5.0e-6
 DELAYS_S = tuple(delay * 1e-6 for delay in (0.25, 0.5, 0.75, 1.0, 1.5, 2.0, 2.5, 3.5))
 
 
-def deck(env):
-    emf = source_emf(TONE_DBM)
-    starts = [BEFORE_S] + [edge + delay for edge in (RISE_S, FALL_S) for delay in DELAYS_S]
-    body = bench.supply() + tone_lines(starts, emf, "src") + (
-        "rsrc   src    blk    50\n"
-        "cblk   blk    rfin   22p\n"
-        "rload  rfout  0      50\n")
-    body += bench.part("dut", "rfin", "rfout", NOMINAL_CODE,
-                       edges={"lowgain": [(RISE_S, 1), (FALL_S, 0)]})
-    stop = starts[-1] + 15e-9
-    body += (".option method=gear\n"
-             ".save v(rfout)\n"
-             ".control\n"
-             f"tran {STEP_S:.12g} {stop:.12g} 0 2n\n"
-             "wrdata edges.txt v(rfout)\n"
-             ".endc\n")
-    return bench.deck("lowgain_edges: LOWGAIN up and down", env["header"], env["netlist"], body), starts, emf
-
-
 def main():
     env = bench.environment()
-    folder = env["folder"]
-    text, starts, emf = deck(env)
-    bench.run(text, folder, "edges")
-
-    data = read_wrdata(Path(folder) / "edges.txt", ["rfout"], scale="time")
-    amplitudes = window_amplitudes(data["time"].real, data["rfout"].real, starts)
-    gains = 20 * np.log10(2 * np.array(amplitudes) / emf)
+    starts = [BEFORE_S] + [edge + delay for edge in (RISE_S, FALL_S) for delay in DELAYS_S]
+    part = bench.part("dut", "rfin", "rfout", NOMINAL_CODE,
+                      edges={"lowgain": [(RISE_S, 1), (FALL_S, 0)]})
+    gains, _ = bench.window_gains(env, "edges", "lowgain_edges: LOWGAIN up and down", starts, "22p",
+                                  part, TONE_DBM)
     before, low, high = gains[0], gains[1:1 + len(DELAYS_S)], gains[1 + len(DELAYS_S):]
     into_low = settling_time(DELAYS_S, low, low[-1], TOLERANCE_DB)
     into_high = settling_time(DELAYS_S, high, high[-1], TOLERANCE_DB)

@@ -11,9 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from komet_lna import bench
-from komet_lna.linearity import source_emf
-from komet_lna.measure import read_wrdata
-from komet_lna.windows import STEP_S, settling_time, tone_lines, window_amplitudes
+from komet_lna.windows import settling_time
 
 NOMINAL_CODE = 5
 TONE_DBM     = -30.0
@@ -27,38 +25,16 @@ EDGE_S   = 1.0e-6
 DELAYS_S = tuple(delay * 1e-6 for delay in (0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0, 6.0, 8.0, 11.0))
 
 
-def deck(env):
-    emf = source_emf(TONE_DBM)
-    starts = [EDGE_S + delay for delay in DELAYS_S]
-    body = bench.supply() + tone_lines(starts, emf, "src") + (
-        "rsrc   src    blk    50\n"
-        "cblk   blk    rfin   47p\n"
-        "rload  rfout  0      50\n")
-    body += bench.part("dut", "rfin", "rfout", NOMINAL_CODE, enable=0,
-                       edges={"en": [(EDGE_S, 1)]}, sink="mirror")
-    stop = starts[-1] + 15e-9
-    body += (".option method=gear\n"
-             ".save v(rfout) v(rfin)\n"
-             ".control\n"
-             f"tran {STEP_S:.12g} {stop:.12g} 0 2n\n"
-             "wrdata wake.txt v(rfout) v(rfin)\n"
-             ".endc\n")
-    return bench.deck("wake: EN edge with a 47 pF block", env["header"], env["netlist"], body), starts, emf
-
-
 def main():
     env = bench.environment()
-    folder = env["folder"]
-    text, starts, emf = deck(env)
-    bench.run(text, folder, "wake")
-
-    data = read_wrdata(Path(folder) / "wake.txt", ["rfout", "rfin"], scale="time")
-    time = data["time"].real
-    amplitudes = window_amplitudes(time, data["rfout"].real, starts)
-    gains = 20 * np.log10(2 * np.array(amplitudes) / emf)
+    starts = [EDGE_S + delay for delay in DELAYS_S]
+    part = bench.part("dut", "rfin", "rfout", NOMINAL_CODE, enable=0,
+                      edges={"en": [(EDGE_S, 1)]}, sink="mirror")
+    gains, data = bench.window_gains(env, "wake", "wake: EN edge with a 47 pF block", starts, "47p",
+                                     part, TONE_DBM, probes=("rfin",))
     settled = settling_time(DELAYS_S, gains, gains[-1], TOLERANCE_DB)
 
-    before = time < EDGE_S
+    before = data["time"].real < EDGE_S
     print(f"wake_rfin_powerdown_v = {float(np.mean(data['rfin'].real[before])):.4f}")
     print(f"wake_first_gain_db = {gains[0]:.4f}")
     print(f"wake_final_gain_db = {gains[-1]:.4f}")

@@ -15,7 +15,7 @@ xm1   CASN   GATE  SOURCE VSS  sky130_fd_pr__nfet_01v8  w=420 l=0.15 nf=210  ad=
 xm2   DRAIN  VCAS  CASN   VSS  sky130_fd_pr__nfet_01v8  w=180 l=0.15 nf=90   ad=26.1 as=27.84 pd=206.1 ps=219.84   $ half of M1, less drain capacitance on the tank
 
 * input match
-xcex  GATE   SOURCE             sky130_fd_pr__cap_mim_m3_1  w=12 l=12   $ 0.29 pF with Cgs, resonates with Lg at 2.44 GHz and sets Re(Zin) with Ls
+xcex  GATE   SOURCE             sky130_fd_pr__cap_mim_m3_1  w=7 l=7     $ 0.10 pF; with Cgs, the drawn gate wiring and the low-gain leaf it resonates with Lg at 2.44 GHz and sets Re(Zin) with Ls
 
 * shunt-shunt feedback
 xrf   DRAIN  FB     VSS         sky130_fd_pr__res_high_po   w=1.41 l=8.905  $ 2.3 kohm, flattens the input Q and the gain against current

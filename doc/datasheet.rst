@@ -67,6 +67,12 @@ The macro is the subcircuit komet_lna in cells/komet_lna.sp, and its pins are li
    * - TRIM0 to TRIM3
      - input
      - Trim code, TRIM3 the most significant bit, CMOS levels from VDD. Static in operation.
+   * - EN
+     - input
+     - Enable, CMOS levels from VDD, high in operation. Low powers the macro down: the reference is cut off from IREF and every bias current stops.
+   * - LOWGAIN
+     - input
+     - Low-gain mode for strong signals, CMOS levels from VDD, high for low gain. Ignored while EN is low.
    * - VDD
      - supply
      - 1.62 to 1.98 V.
@@ -112,6 +118,16 @@ Every figure of this datasheet holds over the conditions below.
      - 50
      -
      - ohm
+   * - EN and LOWGAIN, high level
+     - VDD - 0.2
+     -
+     - VDD
+     - V
+   * - EN and LOWGAIN, low level
+     - 0
+     -
+     - 0.2
+     - V
    * - VDD bond wire and pad, in series
      -
      - 0.1 ohm, 1.0 nH
@@ -138,7 +154,7 @@ The macro decouples its own supply with lna_decap (57.9 to 61.0 pF at 2.44 GHz w
      - 50 ohm source to the board ground, through the 22 pF block
    * - RFOUT
      - 50 ohm to the macro's own VSS, because the mixer is on the same die
-   * - IREF, TRIM0 to TRIM3
+   * - IREF, TRIM0 to TRIM3, EN, LOWGAIN
      - sink and drivers referenced to the macro's own VSS
 
 4. Absolute ratings and ESD

@@ -1327,3 +1327,41 @@ Wake-up from an EN edge is read by the wake bench: a -30 dBm tone in windows of 
 ------------------
 
 The lowgain_edges bench reads a -30 dBm tone in windows after each LOWGAIN edge, at code 5 with the 22 pF block. Into low gain the tone is within 0.5 dB of its final value at the first window (0.25 us), because M1's current stops as soon as the cascode gate falls. Back into high gain it took 1.0 to 1.5 us at tt, ss_cold, ss_hot and ff_cold (schematic), over the architecture's 1 us budget and under the 2 us row. The replica's cascode gate needs 0.13 us to rise again on ICAS's 40 uA into Cb, and in that time ICORE charges the replica's 1.8 pF towards VDD once the stand-in diode is switched off. The gate follows through the 12.9 kohm bias resistor and comes back with its 0.28 us time constant, so the tone first overshoots by 1.4 dB. The high-gain tone after the round trip read within 0.003 dB of before at every corner that was run.
+
+14.4 Layout of the modes
+------------------------
+
+Both mode leaves are drawn by their own Magic scripts and signed off alone (signoff/lna_mode.toml and signoff/lna_lowgain.toml, zero DRC errors in both decks and an LVS match). lna_mode (33.5 x 12.1 um) holds its pfets in a row under the VDD rail and its nfets on the VSS rail with a metal2 channel between them, the reference switch at the DAC's end and the stand-in diode and its switch in an extension at the other end. It lies 2 um under the DAC, mirrored so that its rails face the DAC, with IREFI, ICORE, ICAS, IBUF and VDD taken up over the DAC on metal4. Its own row holds the reference switch's drop at 20 uA, 11.7 to 25.5 mV against 50 mV. lna_lowgain (64.9 x 71.9 um) holds the two 3.6 pF blocks as two MIM columns over one row of devices, and stands 4 um above the amplifier, mirrored, so that its GATE and DRAIN pins face the amplifier's. GATE and DRAIN reach the amplifier's pins on metal5, which nothing else uses there, and LG runs from lna_mode along the gap under the DAC and up the core's west edge. The core grew to 259.1 x 215.5 um. Its extracted wiring (cells/lna_core_wiring.sp) now puts 14.6 fF on GATE, 7.0 fF on DRAIN and 32.6 fF on LG.
+
+The low-gain path's series switch is held by the leaf's own row at ss, 1.62 V and -40 C: its on-resistance over a +3 dBm cycle rose to 1.58 times its resting value of 39.6 ohm (signoff/lna_lowgain.toml, extracted), against twice.
+
+14.5 Cost in high gain
+----------------------
+
+On the schematic the low-gain path cost 0.10 dB of S21 and 0.04 dB of NF at tt. Drawn, it costs more: the tone gain at code 5 fell from 14.91 to 14.11 dB at tt, S11 from -20.8 to -15.4 dB and NF rose from 2.56 to 2.75 dB (runs of the rf, tran and model benches at tt on the extracted leaves, before and after the leaf was placed). Each block's bottom plate carries about 34 fF to VSS, which the 3.6 pF in series passes on to GATE and DRAIN, and the metal5 route adds 12.8 fF to GATE. The gate then resonates lower with Lg, and the tank with Ld. This is over the architecture's budget of 0.3 dB of S21 and 0.1 dB of NF, and every locked row still holds (Section 14.6). The model's core block now carries the switched-off path (komet_lna/blocks.py), so the model agrees with the transistors again (0.03 dB of S21 at tt, against 0.80 dB without it), and G* was regenerated from it, 14.19 dB, so the typical part trims to code 5 again instead of code 9.
+
+14.6 Low-gain match
+-------------------
+
+The low-gain S11 row is held at -8 dB, with -12 dB as the architecture's typical budget. The path's own resistance cannot raise the input's real part enough, because the gate with M1 in triode carries more capacitance than the match can use. Three attempts are recorded here, each simulated at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Low-gain S11, worst of 2.40 to 2.48 GHz
+     - Low-gain S21
+   * - 1. Blocks of 1.8 pF, no gate shunt (schematic)
+     - -10.4 dB
+     - -5.6 dB
+   * - 2. Blocks of 3.6 pF and a 420 ohm gate shunt (schematic, the drawn design)
+     - -13.3 dB
+     - -6.4 dB
+   * - 2, drawn and extracted
+     - -8.4 dB
+     - -7.6 dB
+   * - 3. Drawn leaf with one or two more 30 um units on each block, or a gate shunt of 100 to 200 ohm, or one or three path resistors (extracted netlist of attempt 2 with the changes written into its lna_lowgain subcircuit, scratch runs)
+     - -8.3 to -8.8 dB
+     - -7.6 to -9.6 dB
+
+The extracted gate carries 1.25 pF in low gain, against 0.93 pF on the schematic, because the amplifier's own gate wiring (185 fF) and the low-gain leaf's bottom plates and route come in. With that susceptance, a shunt conductance alone cannot bring S11 under about -10.7 dB by hand calculation, so none of the third attempt's changes was kept. A capacitance switched in at RFIN in low gain would bring the match back, at the price of a device on RFIN; it was not tried here.

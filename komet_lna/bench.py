@@ -9,9 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
+from komet_lna.linearity import source_emf
 from komet_lna.measure import noise_figure_db, read_figures, read_wrdata, worst_in_band
 from komet_lna.merge import merged_cell
 from komet_lna.trim import TESTER_CODES, trim_code
+from komet_lna.windows import STEP_S as WINDOW_STEP_S, tone_lines, window_amplitudes
 
 ROOT   = Path(__file__).resolve().parents[1]
 MACRO  = ROOT / "cells" / "komet_lna.sp"
@@ -452,3 +454,32 @@ def lossless_noise_figure(header, netlist, code, folder, bias):
         raise BenchError(f"the lossless replacement moves the gate bias by {shift_mv:.2f} mV")
     return {"nf_db": nf_db, "capacitance": capacitance, "leakage": leakage,
             "bias": lossless_bias, "shift_mv": shift_mv}
+
+
+# ------------------------------------------------------------------------------
+# Tone gain in windows of a bias transient
+# ------------------------------------------------------------------------------
+
+def window_gains(env, name, title, starts, block, part_text, tone_dbm=-30.0, probes=()):
+    """Tone gain in dB in each window of one transient, and the record.
+
+    part_text is the part with its pins (part()), between a 50 ohm source
+    through the DC block of value block and a 50 ohm load; probes are nodes
+    written beside RFOUT.
+    """
+    emf = source_emf(tone_dbm)
+    body = supply() + tone_lines(starts, emf, "src") + (
+        "rsrc   src    blk    50\n"
+        f"cblk   blk    rfin   {block}\n"
+        "rload  rfout  0      50\n") + part_text
+    vectors = " ".join(f"v({node})" for node in ("rfout",) + tuple(probes))
+    body += (".option method=gear\n"
+             f".save {vectors}\n"
+             ".control\n"
+             f"tran {WINDOW_STEP_S:.12g} {starts[-1] + 15e-9:.12g} 0 2n\n"
+             f"wrdata {name}.txt {vectors}\n"
+             ".endc\n")
+    run(deck(title, env["header"], env["netlist"], body), env["folder"], name)
+    data = read_wrdata(Path(env["folder"]) / f"{name}.txt", ["rfout"] + list(probes), scale="time")
+    amplitudes = window_amplitudes(data["time"].real, data["rfout"].real, starts)
+    return 20 * np.log10(2 * np.array(amplitudes) / emf), data

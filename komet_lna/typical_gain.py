@@ -6,24 +6,24 @@
 # merged, on the kit's typical models at 25 C and 1.80 V. Do not edit by hand.
 
 # S21 at 2.44 GHz and code 5, dB
-TARGET_DB = 14.1851
+TARGET_DB = 14.9479
 
 # S21 at 2.44 GHz against code, dB relative to code 5
 SHAPE_DB = (
-    -2.5449,   # code  0
-    -1.7760,   # code  1
-    -1.1813,   # code  2
-    -0.7072,   # code  3
-    -0.3207,   # code  4
+    -2.4403,   # code  0
+    -1.6963,   # code  1
+    -1.1246,   # code  2
+    -0.6714,   # code  3
+    -0.3036,   # code  4
     +0.0000,   # code  5
-    +0.2695,   # code  6
-    +0.4985,   # code  7
-    +0.6945,   # code  8
-    +0.8633,   # code  9
-    +1.0092,   # code 10
-    +1.1358,   # code 11
-    +1.2242,   # code 12
-    +1.3190,   # code 13
-    +1.4006,   # code 14
-    +1.4704,   # code 15
+    +0.2542,   # code  6
+    +0.4693,   # code  7
+    +0.6528,   # code  8
+    +0.8104,   # code  9
+    +0.9462,   # code 10
+    +1.0635,   # code 11
+    +1.1437,   # code 12
+    +1.2310,   # code 13
+    +1.3061,   # code 14
+    +1.3700,   # code 15
 )

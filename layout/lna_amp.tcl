@@ -17,7 +17,7 @@ set m1r_w      14       ;# replica of M1
 set m2r_w      6        ;# replica of M2
 set ms_w       1.2      ;# cascode gate diode, one finger
 
-set cex_side   12       ;# gate-source MIM
+set cex_side   7        ;# gate-source MIM
 set cf_side    20       ;# feedback MIM
 set cd_side    18.6     ;# tank MIM
 set crep_side  30       ;# replica decoupling MIM

@@ -238,9 +238,9 @@ def test_unreachable_target_below(order):
 
 
 def test_worked_example_between_codes_0_and_1():
-    # A step of 1.99 times typical puts code 0 at 13.27 dB and code 1 at
-    # 14.80 dB, each more than 0.6 dB from the stored target near 14.2 dB.
-    for readings in ({1: 14.795, 12: 20.766}, {12: 20.766, 1: 14.795}):
+    # A step of 1.99 times typical puts code 0 at 14.21 dB and code 1 at
+    # 15.69 dB, each more than 0.6 dB from the stored target near 14.9 dB.
+    for readings in ({1: 15.688, 12: 21.34}, {12: 21.34, 1: 15.688}):
         with pytest.raises(TrimError, match="between codes 0 and 1, nearest code [01] "):
             trim_code(readings)
 
@@ -335,7 +335,7 @@ def test_a_refused_part_names_its_nearest_code(order):
             trim_code({code: readings[code] for code in order})
         assert refusal.value.nearest == nearest
     with pytest.raises(TrimError) as refusal:
-        trim_code({1: 14.795, 12: 20.766})
+        trim_code({1: 15.688, 12: 21.34})
     assert refusal.value.nearest in (0, 1)
     with pytest.raises(TrimError) as refusal:
         trim_code({1: "x", 12: 16.0})
