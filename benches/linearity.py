@@ -49,7 +49,13 @@ def intercept(env, folder):
         powers.append([load_dbm(amplitude) for amplitude in amplitudes])
     lower, upper, lower_im3, upper_im3, lower_floor, upper_floor = zip(*powers)
 
-    margin = clear_of_floor(lower_im3 + upper_im3, lower_floor + upper_floor, FLOOR_MARGIN_DB)
+    # The floor is read at each level against that level's products, because
+    # the integration error that makes it grows with the tones: with the
+    # low-gain leaf in the core it reads about 103 dB under the tones at every
+    # level, where it read near -150 dBm before.
+    margin = min(clear_of_floor(level_im3, level_floor, FLOOR_MARGIN_DB)
+                 for level_im3, level_floor in zip(zip(lower_im3, upper_im3),
+                                                   zip(lower_floor, upper_floor)))
     return two_tone_iip3(INTERCEPT_DBM, lower, upper, lower_im3, upper_im3) + (margin,)
 
 

@@ -5,7 +5,7 @@ komet-lna datasheet
 1. Description
 ==============
 
-komet-lna is the 2.44 GHz receive low-noise amplifier of a SKY130 wireless microcontroller, delivered as a hard macro. The RF pin, its ground-shielded pad and two protection junctions form the shunt arm of the input match, and the gate inductor Lg is its series arm, so the protection is part of the match and costs almost no noise figure. A cascode common-source core with RC shunt-shunt feedback and source degeneration drives a tuned, de-Q'd load, and a source follower drives the 50 ohm input of the mixer. Gain is trimmed in production by the core bias current, which a 4-bit PMOS mirror DAC sets from a 20 uA reference. An RC-triggered, gate-driven clamp protects VDD, and a 58 pF decoupling beside it closes the RF loops on the die, so the macro is stable behind bond wires.
+komet-lna is the 2.44 GHz receive low-noise amplifier of a SKY130 wireless microcontroller, delivered as a hard macro. The RF pin, its ground-shielded pad and two protection junctions form the shunt arm of the input match, and the gate inductor Lg is its series arm, so the protection is part of the match and costs almost no noise figure. A cascode common-source core with RC shunt-shunt feedback and source degeneration drives a tuned, de-Q'd load, and a source follower drives the 50 ohm input of the mixer. Gain is trimmed in production by the core bias current, which a 4-bit PMOS mirror DAC sets from a 20 uA reference. An RC-triggered, gate-driven clamp protects VDD, and a 58 pF decoupling beside it closes the RF loops on the die, so the macro is stable behind bond wires. Two static pins set the mode (Section 12): EN low powers the macro down to leakage, and LOWGAIN high cuts the input device off at its cascode and carries the signal from its gate to the follower through a switched path, about 22 dB below high gain, for inputs up to 0 dBm.
 
 ::
 
@@ -21,8 +21,10 @@ komet-lna is the 2.44 GHz receive low-noise amplifier of a SKY130 wireless micro
        VSS                         |     [lna_trim_dac] <--- IREF, TRIM[3:0]
                                   VSS    [lna_esd_clamp] from VDD to VSS
                                          [lna_decap]     from VDD to VSS
+                                         [lna_mode]      <--- EN, LOWGAIN
+                                         [lna_lowgain]   GATE to DRAIN, switched by LG
 
-The six blocks in brackets are drawn as one core of 253.1 x 175.5 um. The pad, the three inductors (Q of 10 at 2.44 GHz) and the package sit outside it. The macro holds no synthesised logic: the trim code comes in on four static pins and the DAC decodes it with one inverter pair a bit, so the macro has no logic bench or flow.
+The eight blocks in brackets are drawn as one core of 259.1 x 215.5 um. The pad, the three inductors (Q of 10 at 2.44 GHz) and the package sit outside it. The macro holds no synthesised logic: the trim code comes in on four static pins and the DAC decodes it with one inverter pair a bit, and EN and LOWGAIN enter through one inverter pair each, so the macro has no logic bench or flow.
 
 The main figures at the typical corner (tt, 1.80 V, 25 C, trim code 5) are given below, from the transistors with the drawn core extracted and the leaves' parallel fingers merged, in the CI run of Section 11.
 
@@ -32,17 +34,17 @@ The main figures at the typical corner (tt, 1.80 V, 25 C, trim code 5) are given
    * - Parameter
      - Typical
    * - Transducer gain S21 at 2.44 GHz
-     - 15.0 dB
+     - 14.9 dB
    * - Noise figure at 2.44 GHz, pad and protection included
-     - 2.56 dB
+     - 2.43 dB
    * - Input match S11, 2.40 to 2.48 GHz
-     - -20.8 dB
+     - -21.7 dB
    * - Supply power
      - 18.3 mW
    * - Input 1 dB compression point
      - -17.5 dBm
    * - Input third-order intercept
-     - -6.4 dBm
+     - -5.8 dBm
 
 2. Pins
 =======
@@ -178,7 +180,7 @@ The ratings below are the ones simulated for the macro. No stress beyond the ope
      - 0.008 uA at most (limit 10 uA)
      - extracted, powerup bench (ff)
    * - 2 kV HBM pulse into RFIN (1.33 A)
-     - not rated: M1's gate-source is estimated at 12.2 to 34.2 V against an oxide limit of 4.15 V, and the decoupling's oxide sees the clamp path, 5.8 to 27.9 V
+     - not rated: M1's gate-source is estimated at 12.2 to 37.2 V against an oxide limit of 4.15 V, the low-gain path's switches on GATE see at most the same, and the decoupling's oxide sees the clamp path
      - estimate, not a simulation of the junctions, esd_rfin bench
 
 The RFIN figure is an estimate because no compact model of the kit gives a junction's voltage at an ampere. It is built from the clamp path simulated at 1.33 A and a lower bound of the junction drop from the contacts on both sides of each drawn junction and the metal (design notes, Sections 7 and 11). RFIN must therefore be protected at the package or board for 2 kV HBM, or handled as a 0 V HBM pin.
@@ -186,7 +188,7 @@ The RFIN figure is an estimate because no compact model of the kit gives a junct
 5. Electrical characteristics
 =============================
 
-The table below gives each figure's minimum, typical and maximum over the five sign-off corners: tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with slow resistors and capacitors on ss and fast ones on ff. Typical is tt. Every figure comes from the transistors with the six drawn leaves extracted (Magic, capacitance only, with parallel fingers merged in all but the clamp, design notes, Section 13) and the core's extracted wiring, beside the undrawn pad, inductors, Rg and the computed resistance of the clamp rails and the decoupling, in the CI run of `signoff run signoff/komet_lna.toml` named in Section 11. The rows after trim use the code that the production trim returns at each corner.
+The table below gives each figure's minimum, typical and maximum over the five sign-off corners: tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with slow resistors and capacitors on ss and fast ones on ff. Typical is tt. Every figure comes from the transistors with the eight drawn leaves extracted (Magic, capacitance only, with parallel fingers merged in all but the clamp, design notes, Section 13) and the core's extracted wiring, beside the undrawn pad, inductors, Rg and the computed resistance of the clamp rails and the decoupling, in the CI run of `signoff run signoff/komet_lna.toml` named in Section 11. The rows after trim use the code that the production trim returns at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -198,45 +200,45 @@ The table below gives each figure's minimum, typical and maximum over the five s
      - Limit
      - Bench
    * - S21 at 2.44 GHz after trim
-     - 14.36
-     - 14.95
-     - 15.86
+     - 14.17
+     - 14.92
+     - 15.73
      - at least 11 dB
      - rf
    * - Tone gain from power-up, after trim
-     - 14.31
-     - 14.91
-     - 15.80
+     - 14.11
+     - 14.87
+     - 15.68
      - at least 11 dB
      - rf
    * - Noise figure at 2.44 GHz, after trim
-     - 1.79
-     - 2.56
-     - 3.34
+     - 1.73
+     - 2.43
+     - 3.11
      - at most 4.5 dB
      - rf
    * - S11, worst from 2.40 to 2.48 GHz, after trim
-     - -27.8
-     - -20.8
-     - -16.6
+     - -31.3
+     - -21.7
+     - -17.6
      - at most -8 dB
      - rf
    * - NF less NF with lossless junctions
-     - 0.0014
-     - 0.0024
-     - 0.0046
+     - 0.0015
+     - 0.0025
+     - 0.0047
      - at most 0.3 dB (stretch)
      - rf
    * - Gain after trim less typical gain at the same temperature
-     - -0.11
+     - -0.28
      - 0.00
-     - +0.32
+     - +0.41
      - within 1.0 dB
      - trim
    * - Gain at code 5 less typical gain, before trim
-     - -0.83
+     - -0.68
      - 0.00
-     - +0.48
+     - +0.28
      - printed
      - trim
    * - Least mu-factor, 10 MHz to 20 GHz, codes 0 and 15
@@ -252,27 +254,27 @@ The table below gives each figure's minimum, typical and maximum over the five s
      - at most 22 mW
      - tran
    * - Model NF less transistor NF, after trim
-     - -0.0005
+     - -0.0010
      -
-     - +0.0015
+     - +0.0009
      - within 0.3 dB
      - model
    * - S21 at 2.44 GHz after trim, in the package
-     - 14.30
-     - 14.89
-     - 15.79
+     - 14.13
+     - 14.87
+     - 15.68
      - at least 11 dB
      - rf
    * - Noise figure at 2.44 GHz after trim, in the package
-     - 1.77
-     - 2.53
-     - 3.30
+     - 1.70
+     - 2.39
+     - 3.06
      - at most 4.5 dB
      - rf
    * - S11, worst from 2.40 to 2.48 GHz, after trim, in the package
-     - -22.9
-     - -19.3
-     - -16.0
+     - -24.8
+     - -22.1
+     - -18.5
      - at most -8 dB
      - rf
    * - Least mu-factor in the package, 100 MHz to 20 GHz, codes 0 and 15
@@ -282,7 +284,7 @@ The table below gives each figure's minimum, typical and maximum over the five s
      - at least 1
      - package
 
-Units are dB unless a row names another. The gain error after trim was also run on 30 fixed mismatch samples of the trim DAC at tt, where it spans -0.13 to +0.15 dB.
+Units are dB unless a row names another. The gain error after trim was also run on 30 fixed mismatch samples of the trim DAC at tt, where it spans -0.10 to +0.16 dB.
 
 6. Production trim
 ==================
@@ -291,10 +293,10 @@ The tester measures S21 with a 2.44 GHz tone at 25 C and 1.80 V at codes 1 and 1
 
 ::
 
-   python3 -m komet_lna.trim 1=13.16 12=16.21
+   python3 -m komet_lna.trim 1=13.22 12=16.09
    code = 5
 
-The shape and G* (14.97 dB) are generated from the Python model of Section 10 at tt, 25 C and 1.80 V into komet_lna/typical_gain.py, which sign-off holds equal to a fresh build. The trim reaches -2.57 dB at code 0 and +1.51 dB at code 15 from code 5. It refuses, with exit code 2, a missing, non-finite or non-ASCII reading, a reading outside -10 to 40 dB, a step between the two codes outside 0.5 to 2 times the stored step, and a part whose predicted gain at the chosen code misses G* by more than 0.50 dB. The codes that the trim returns at the sign-off corners are listed below, from the runs of tools/plots.py (`make plots`) on the transistors with the drawn leaves extracted. They equal the codes of the CI run.
+The shape and G* (14.95 dB) are generated from the Python model of Section 10 at tt, 25 C and 1.80 V into komet_lna/typical_gain.py, which sign-off holds equal to a fresh build. The trim reaches -2.45 dB at code 0 and +1.40 dB at code 15 from code 5. It refuses, with exit code 2, a missing, non-finite or non-ASCII reading, a reading outside -10 to 40 dB, a step between the two codes outside 0.5 to 2 times the stored step, and a part whose predicted gain at the chosen code misses G* by more than 0.50 dB. The codes that the trim returns at the sign-off corners are listed below, from the runs of tools/plots.py (`make plots`) on the transistors with the drawn leaves extracted. They equal the codes of the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -306,35 +308,35 @@ The shape and G* (14.97 dB) are generated from the Python model of Section 10 at
      - S21 after trim (dB)
      - S21 at code 5 (dB)
    * - tt
-     - 13.16
-     - 16.21
+     - 13.22
+     - 16.09
      - 5
-     - 14.95
-     - 14.95
+     - 14.92
+     - 14.92
    * - ss_cold
-     - 13.67
-     - 16.77
+     - 13.56
+     - 16.45
      - 4
-     - 15.86
-     - 16.18
+     - 15.64
+     - 15.93
    * - ss_hot
-     - 13.67
-     - 16.77
+     - 13.56
+     - 16.45
      - 4
-     - 14.36
-     - 14.70
+     - 14.17
+     - 14.48
    * - ff_cold
-     - 12.24
-     - 15.30
+     - 12.41
+     - 15.33
      - 9
-     - 15.69
-     - 14.87
+     - 15.73
+     - 14.96
    * - ff_hot
-     - 12.24
-     - 15.30
+     - 12.41
+     - 15.33
      - 9
-     - 14.78
-     - 13.96
+     - 14.86
+     - 14.08
 
 7. Wake-up
 ==========
@@ -350,26 +352,26 @@ The gate bias of the input device is set through Rb (12.9 kohm) and settles with
      - After a code step, 22 pF (us)
    * - tt
      - 0
-     - 0.07
-     - 1.22
+     - 0.12
+     - 1.41
    * - ss_cold
      - 0
      - 0
-     - 1.33
+     - 1.56
    * - ss_hot
      - 0
-     - 0.01
-     - 1.40
+     - 0.05
+     - 1.64
    * - ff_cold
      - 0
      - 0
-     - 1.06
+     - 1.20
    * - ff_hot
-     - 0
-     - 0.46
-     - 1.07
+     - 0.02
+     - 0.56
+     - 1.22
 
-During a 10 us ramp the gate follows the bias through Rb, so with 22 pF the part is awake when the ramp ends, and with 47 pF it needs at most 0.46 us more. A faster ramp was not simulated. The gate then settles with the time constant of Rb and the coupling capacitor, 0.28 us with 22 pF and 0.61 us with 47 pF. The tester's wait of 10 time constants after a code change is longer than the 1.40 us that a step from code 5 to 12 takes at any corner.
+During a 10 us ramp the gate follows the bias through Rb, so with 22 pF the part is awake within 0.02 us of the ramp's end, and with 47 pF it needs at most 0.56 us more. A faster ramp was not simulated. The gate then settles with the time constant of Rb and the coupling capacitor, 0.28 us with 22 pF and 0.61 us with 47 pF. The tester's wait of 10 time constants after a code change is longer than the 1.64 us that a step from code 5 to 12 takes at any corner.
 
 8. Figures beyond the specification
 ===================================
@@ -383,19 +385,19 @@ The figures below are printed rows of the sign-off at tt and code 5, from the tr
      - Typical
      - Bench
    * - Output match S22, worst from 2.40 to 2.48 GHz
-     - -6.8 dB
+     - -7.0 dB
      - ports
    * - Reverse isolation S12 at 2.44 GHz
-     - -52.3 dB
+     - -50.4 dB
      - ports
    * - Input 1 dB compression point at 2.44 GHz, available power
      - -17.5 dBm
      - linearity
    * - Input third-order intercept, tones at 2.44 and 2.46 GHz
-     - -6.4 dBm
+     - -5.8 dBm
      - linearity
 
-The follower's output is only loosely matched to 50 ohm, because its 1/gm and the 5 pF coupling capacitor are sized for gain into the mixer and not for S22. The intercept is fitted to tones of -45, -40 and -35 dBm, where the third-order products rise with a slope of 3.03. Compression is read on a single-tone sweep from -40 to -12 dBm.
+The follower's output is only loosely matched to 50 ohm, because its 1/gm and the 5 pF coupling capacitor are sized for gain into the mixer and not for S22. The intercept is fitted to tones of -45, -40 and -35 dBm, where the third-order products rise with a slope of 3.30, so a fifth-order part is already in them. Each level's products stand at least 22 dB above the numerical floor, read at the seventh-order frequencies at the same level. Compression is read on a single-tone sweep from -40 to -12 dBm.
 
 9. Typical curves
 =================
@@ -408,7 +410,7 @@ Each plot is made by tools/plots.py (`make plots`) from simulations of the trans
 
 .. figure:: plots/gain_vs_code.png
 
-   Figure 2. S21 at 2.44 GHz against trim code at -40, 25 and 85 C (tt, 1.80 V), transistors and model. The model is within 0.08 dB of the transistors at every code.
+   Figure 2. S21 at 2.44 GHz against trim code at -40, 25 and 85 C (tt, 1.80 V), transistors and model. The model is within 0.18 dB of the transistors at every code.
 
 .. figure:: plots/gain_after_trim.png
 
@@ -425,7 +427,7 @@ Each plot is made by tools/plots.py (`make plots`) from simulations of the trans
 10. Model
 =========
 
-komet_lna/model.py models the macro as a cascade of noisy two-ports: the tester's 22 pF DC block, the pad, the protection junctions, Lg with its loss, Rg, the core (lna_amp with Ls), Ld, and the buffer into 50 ohm. Each two-port carries its noise as the ABCD correlation matrix of a series voltage and a shunt current at its input, and scikit-rf cascades them. The pad and the inductors are written from their equations with the values read from the macro's own files. The junctions, the core and the buffer come from block runs at the corner (komet_lna/blocks.py), which bias every block as in the macro and measure it alone at its own ports: S-parameters from ngspice's S-parameter analysis, and noise from .noise at five source impedances, fitted to the four noise parameters. No parameter is fitted to the macro's own S21 or NF.
+komet_lna/model.py models the macro as a cascade of noisy two-ports: the tester's 22 pF DC block, the pad, the protection junctions, Lg with its loss, Rg, the core (lna_amp with Ls), Ld, and the buffer into 50 ohm. Each two-port carries its noise as the ABCD correlation matrix of a series voltage and a shunt current at its input, and scikit-rf cascades them. The pad and the inductors are written from their equations with the values read from the macro's own files. The core's block carries the switched-off low-gain path from GATE to DRAIN, as high gain leaves it. The junctions, the core and the buffer come from block runs at the corner (komet_lna/blocks.py), which bias every block as in the macro and measure it alone at its own ports: S-parameters from ngspice's S-parameter analysis, and noise from .noise at five source impedances, fitted to the four noise parameters. No parameter is fitted to the macro's own S21 or NF.
 
 The model bench runs at every sign-off corner at the trimmed code, against the same macro on transistors. Its agreement is listed below (CI run of Section 11).
 
@@ -440,34 +442,34 @@ The model bench runs at every sign-off corner at the trimmed code, against the s
      - S11 error (dB)
    * - tt
      - 5
-     - 2.560
+     - 2.428
      - +0.000
-     - +0.016
-     - +0.11
+     - +0.027
+     - +0.07
    * - ss_cold
      - 4
-     - 2.099
+     - 1.951
      - +0.001
-     - +0.008
-     - +0.13
+     - +0.020
+     - -0.03
    * - ss_hot
      - 4
-     - 3.339
-     - +0.002
-     - +0.007
-     - +0.04
+     - 3.116
+     - +0.001
+     - +0.020
+     - -0.00
    * - ff_cold
      - 9
-     - 1.787
+     - 1.726
      - -0.001
-     - +0.028
-     - +0.20
+     - +0.036
+     - +0.38
    * - ff_hot
      - 9
-     - 2.715
+     - 2.620
      - -0.001
-     - +0.026
-     - +0.25
+     - +0.037
+     - +0.23
 
 The model has no supply node. Nearly all of its S21 and S11 error is the coupling of the buffer's current into the tank's return through the 1 ohm supply feed of the benches, which the cascade leaves out. Gain, S11 and NF against code at -40, 25 and 85 C on each corner's process and supply are recorded in doc/records/model_against_code.csv, made by `make records` (about 3 minutes on 8 cores).
 
@@ -476,7 +478,7 @@ The model has no supply node. Nearly all of its S21 and S11 error is the couplin
 
 The figures of this datasheet come from one run of `bash .ci/run` in a fresh clone with an empty HOME, which builds the layouts and the generated files and runs `signoff run` on every configuration in signoff/. The run is named below with its verdicts.
 
-The run was made on commit 8ec3293 and took 5 min 16 s on 8 cores, with the configurations side by side and the macro's leaves simulated with their parallel fingers merged (design notes, Section 13). Its results are listed below. A second run, of commit 51a6835, which changed documents, plots and records only, took 4 min 52 s and ended SIGNOFF PASS in every configuration, the core's included.
+The run was made on commit COMMIT3 and took TIME3 on 8 cores, with the configurations side by side and the macro's leaves simulated with their parallel fingers merged (design notes, Section 13). Its results are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -486,21 +488,129 @@ The run was made on commit 8ec3293 and took 5 min 16 s on 8 cores, with the conf
      - Checks
    * - (tests)
      - passed
-     - 382 pytest cases
+     - 405 pytest cases
    * - signoff/komet_lna.toml
      - SIGNOFF PASS
-     - lock 2 of 2, rebuilt 2 of 2, spec 21 of 21 at the five corners and 30 mismatch samples, faults 2 of 2
+     - lock 2 of 2, rebuilt 2 of 2, spec 31 of 31 at the five corners and 30 mismatch samples, faults 3 of 3
    * - signoff/komet_lna_crossings.toml
      - SIGNOFF PASS
      - spec at ss with res and cap low, -40 and 85 C
    * - signoff/lna_amp.toml
      - SIGNOFF PASS
      - DRC, LVS and the row on the block alone, extracted, five corners, faults 1 of 1
-   * - signoff/lna_buffer.toml, lna_trim_dac.toml, lna_esd_diodes.toml, lna_esd_clamp.toml, lna_decap.toml
+   * - signoff/lna_buffer.toml, lna_trim_dac.toml, lna_esd_diodes.toml, lna_esd_clamp.toml, lna_decap.toml, lna_mode.toml
      - SIGNOFF PASS
      - DRC, LVS and the rows on the block alone, extracted, five corners
+   * - signoff/lna_lowgain.toml
+     - SIGNOFF PASS
+     - DRC, LVS and the switch's on-resistance row at ss_cold, extracted
    * - signoff/lna_core.toml
-     - SIGNOFF OPEN
-     - LVS, the S21 row, faults 2 of 2; Magic's DRC crashed (signoff/pending, lna_core:drc, a fault of Magic's own)
+     - CORE3
+     - DRC, LVS, the S21 row, faults 2 of 2
 
-The planted faults were caught as follows: the clamp's gate strapped to VSS by the esd bench, the pad model written as 1.61 pF by the model's S11 row, a via left out of the core's IBUF route and the via4 onto the decoupling's VSS rail left out by the core's LVS, and the amplifier's Cb strap stopped short of its VSS bar by the amplifier's LVS. The last two are seen because the leaves stand on isosub islands, which keep Magic's extraction from joining two grounds through the substrate. The items still open are the RFIN protection at 2 kV HBM (Section 4), the crash of Magic's DRC of the core, and the modes, listed in signoff/pending.
+The planted faults were caught as follows: the clamp's gate strapped to VSS by the esd bench, the pad model written as 1.61 pF by the model's S11 row, a via left out of the core's IBUF route and the via4 onto the decoupling's VSS rail left out by the core's LVS, the amplifier's Cb strap stopped short of its VSS bar by the amplifier's LVS, and the NOR that gates LOWGAIN with EN wired to the buffered EN by the power-down row. The two ground slips are seen because the leaves stand on isosub islands, which keep Magic's extraction from joining two grounds through the substrate. The items still open are the RFIN protection at 2 kV HBM (Section 4), the intermittent crash of Magic's DRC of the core, and the modes' model, Touchstone and LEF views and full characterisation, listed in signoff/pending.
+
+12. Modes
+=========
+
+EN and LOWGAIN set the macro's mode as listed below. The production trim is done in high gain, and the code it returns serves both modes. The pins are static CMOS inputs, each buffered by one inverter pair in the drawn leaf lna_mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - EN
+     - LOWGAIN
+     - Mode
+     - Use
+   * - 0
+     - x
+     - power-down
+     - between packets
+   * - 1
+     - 0
+     - high gain
+     - every figure of Sections 1 to 11
+   * - 1
+     - 1
+     - low gain
+     - strong signals, up to 0 dBm at RFIN
+
+In power-down the reference is cut off from IREF, the DAC's mirror gate line and ICORE are pulled to VDD and ICAS and IBUF to VSS, so no bias current flows, and RFIN rises to VDD through the gate bias resistor. In low gain the input device's cascode gate is taken to VSS, so the input device carries no current, a diode in the replica's place holds the gate bias, and a switched path from the gate to the follower's input carries the signal and sets the match. The figures of the modes are listed below, from the CI run of Section 11 (transistors, every leaf extracted), over the five sign-off corners at the code the trim returns, unless a row names another code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+     - Limit
+     - Bench
+   * - Gain step, high-gain S21 after trim less low-gain S21 (dB)
+     - 21.64
+     - 21.68
+     - 22.24
+     - 16 to 24
+     - lowgain
+   * - Low-gain S21 at 2.44 GHz (dB)
+     - -7.47
+     - -6.76
+     - -6.43
+     - printed
+     - lowgain
+   * - Low-gain S11, worst from 2.40 to 2.48 GHz (dB)
+     - -13.4
+     - -12.9
+     - -11.6
+     - at most -8
+     - lowgain
+   * - Low-gain input 1 dB compression at 2.44 GHz, available power (dBm)
+     - +4.41
+     - +4.61
+     - +4.76
+     - at least 0
+     - lowgain
+   * - Low-gain noise figure at 2.44 GHz (dB)
+     - 10.8
+     - 12.2
+     - 13.8
+     - printed
+     - lowgain
+   * - Low-gain supply power (mW)
+     - 6.75
+     - 7.68
+     - 8.67
+     - at most 22 at tt
+     - lowgain
+   * - Low-gain least mu, 100 MHz to 20 GHz, codes 0 and 15, 1 ohm feed and package
+     - 1.015
+     - 1.022
+     - 1.032
+     - at least 1
+     - stab, package
+   * - Settling after a LOWGAIN edge to within 0.5 dB, code 5, 22 pF (us)
+     - 1.0
+     - 1.5
+     - 1.5
+     - at most 2
+     - lowgain_edges
+   * - High-gain tone after a round trip through low gain, less before (dB)
+     - -0.0014
+     - +0.0001
+     - +0.0034
+     - within 0.1
+     - lowgain_edges
+   * - Supply current with EN low, 1.98 V and 85 C (uA)
+     - 0.018
+     - 0.056
+     - 0.280
+     - at most 1
+     - powerdown
+   * - Wake-up from an EN edge to within 0.5 dB, code 5, 47 pF (us)
+     - 3.0
+     - 3.5
+     - 3.5
+     - at most 5
+     - wake
+
+The power-down figure is simulated with the reference sink as an nfet mirror, which leaves the pin once the macro cuts it off, and adds 0.8 pA for the decoupling's gate tunnelling, which the kit's cards do not carry (an estimate from BSIM4's default gate tunnelling parameters, design notes, Section 10.1). The settling and wake-up figures are read in tone windows 0.25 and 0.5 us apart, so each is the time of the first window from which the tone stays within 0.5 dB. Low gain is for strong signals only: its noise figure is that of a passive path in front of the follower. The model, Touchstone and LEF views of the modes and their full characterisation against code, temperature and supply are not made yet (signoff/pending).

@@ -1167,6 +1167,8 @@ In the CI run of commit 3d78b84, Magic's DRC of the flattened core exited with -
 
 Core dumps of four crashing runs (gdb on Magic 8.3.629, which carries its debug information) put the fault in DBSrPaintArea called from drcTile (DRCbasic.c, line 1135), on the same edge each time: the decoupling's VSS rail and MIM bottom-plate sheet, metal3 over 3 um wide, facing out at x 253.12 um from y 0.16 to 168.84 um, where the cap1 plane beside it is cut into strips by the MIM units. On that edge the met3.3d wide-spacing trigger leaves a list of one rectangle, the capm.11 trigger then finds ten, and the capm.11 rule reads the first list with the second count, so it searches a rectangle built from memory past the list's end (its top was -1876587095 in one dump). Whether that rectangle crashes depends on what the memory holds, which differs from run to run. Every run that finished was clean, the layout is legal, and a crash of the same kind is open at Magic's maintainer (RTimothyEdwards/magic issue 398, a crash in DBSrPaintArea from areaCheck with a MIM cap in sky130). The crash is Magic's, and the pending row lna_core:drc, whose reason starts with 'tool:', says what was seen. No own check stands in for a DRC; the core's LVS and every leaf's own DRC and LVS still run in every CI run.
 
+The CI run of commit e6c7c93 crashed as well (10 of 18). With the two mode leaves placed, the core's configuration ran ten times on the grown core while it was drawn, and Magic's DRC crashed in one of them (a run made beside other sign-off runs) and finished clean in the other nine, the two CI runs of this change among them (Section 14.4).
+
 13.5 Mismatch on both netlists
 ------------------------------
 
@@ -1338,12 +1340,43 @@ The low-gain path's series switch is held by the leaf's own row at ss, 1.62 V an
 14.5 Cost in high gain
 ----------------------
 
-On the schematic the low-gain path cost 0.10 dB of S21 and 0.04 dB of NF at tt. Drawn, it costs more: the tone gain at code 5 fell from 14.91 to 14.11 dB at tt, S11 from -20.8 to -15.4 dB and NF rose from 2.56 to 2.75 dB (runs of the rf, tran and model benches at tt on the extracted leaves, before and after the leaf was placed). Each block's bottom plate carries about 34 fF to VSS, which the 3.6 pF in series passes on to GATE and DRAIN, and the metal5 route adds 12.8 fF to GATE. The gate then resonates lower with Lg, and the tank with Ld. This is over the architecture's budget of 0.3 dB of S21 and 0.1 dB of NF, and every locked row still holds (Section 14.6). The model's core block now carries the switched-off path (komet_lna/blocks.py), so the model agrees with the transistors again (0.03 dB of S21 at tt, against 0.80 dB without it), and G* was regenerated from it, 14.19 dB, so the typical part trims to code 5 again instead of code 9.
+On the schematic the low-gain path cost 0.10 dB of S21 and 0.04 dB of NF at tt. Drawn, it cost more: the tone gain at code 5 fell from 14.91 to 14.11 dB at tt, S11 from -20.8 to -15.4 dB and NF rose from 2.56 to 2.75 dB (rf, tran and model benches at tt on the extracted leaves, before and after the leaf was placed, and the CI run of commit a36977e). Each block's bottom plate carries about 34 fF to VSS, which the 3.6 pF in series passes on to GATE and DRAIN, and the metal5 route adds 12.8 fF to GATE, so the gate resonated lower with Lg. Cex was cut from 12 to 7 um a side (0.29 to 0.10 pF) to bring the input back to 2.44 GHz. On the extracted macro at tt and code 5 the scratch sweep of Cex read as below, and the drawn Cex of 7 um gave S21 14.92 dB, S11 -21.7 dB and NF 2.43 dB after trim (rf bench at tt), which is the high-gain performance from before the leaf.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cex side
+     - High-gain S21
+     - High-gain S11
+     - High-gain NF
+     - Low-gain S11
+   * - 12 um
+     - 14.16 dB
+     - -15.4 dB
+     - 2.75 dB
+     - -8.6 dB
+   * - 10 um
+     - 14.50 dB
+     - -18.6 dB
+     - 2.59 dB
+     - -10.2 dB
+   * - 8 um
+     - 14.78 dB
+     - -21.1 dB
+     - 2.48 dB
+     - -11.8 dB
+   * - 7 um
+     - 14.89 dB
+     - -21.6 dB
+     - 2.44 dB
+     - -12.6 dB
+
+The model's core block carries the switched-off path as well (komet_lna/blocks.py), so the model agrees with the transistors (0.03 dB of S21 at tt, against 0.80 dB without it), and G* was regenerated from it, 14.95 dB.
 
 14.6 Low-gain match
 -------------------
 
-The low-gain S11 row is held at -8 dB, with -12 dB as the architecture's typical budget. The path's own resistance cannot raise the input's real part enough, because the gate with M1 in triode carries more capacitance than the match can use. Three attempts are recorded here, each simulated at tt.
+The low-gain S11 row is held at -8 dB, with -12 dB as the architecture's typical budget. The path's own resistance cannot raise the input's real part enough while the gate carries much capacitance, because M1 in triode carries more than in saturation. The attempts are recorded below, each simulated at tt unless a corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -1354,14 +1387,208 @@ The low-gain S11 row is held at -8 dB, with -12 dB as the architecture's typical
    * - 1. Blocks of 1.8 pF, no gate shunt (schematic)
      - -10.4 dB
      - -5.6 dB
-   * - 2. Blocks of 3.6 pF and a 420 ohm gate shunt (schematic, the drawn design)
+   * - 2. Blocks of 3.6 pF and a 420 ohm gate shunt (schematic)
      - -13.3 dB
      - -6.4 dB
-   * - 2, drawn and extracted
-     - -8.4 dB
+   * - 2, drawn and extracted, Cex 12 um (CI run of commit a36977e)
+     - -8.6 dB at tt, -7.7 dB at ss_cold, the row missed at ss_cold and ss_hot
      - -7.6 dB
-   * - 3. Drawn leaf with one or two more 30 um units on each block, or a gate shunt of 100 to 200 ohm, or one or three path resistors (extracted netlist of attempt 2 with the changes written into its lna_lowgain subcircuit, scratch runs)
+   * - 3. One or two more 30 um units on each block, a gate shunt of 100 to 200 ohm, or one or three path resistors (the extracted netlist of attempt 2 with the changes written into its lna_lowgain subcircuit, scratch runs)
      - -8.3 to -8.8 dB
      - -7.6 to -9.6 dB
+   * - 4. Cex cut to 7 um (Section 14.5), drawn and extracted
+     - -12.6 dB at tt (scratch run), -11.6 dB at ss_cold (lowgain bench)
+     - -6.8 dB
 
-The extracted gate carries 1.25 pF in low gain, against 0.93 pF on the schematic, because the amplifier's own gate wiring (185 fF) and the low-gain leaf's bottom plates and route come in. With that susceptance, a shunt conductance alone cannot bring S11 under about -10.7 dB by hand calculation, so none of the third attempt's changes was kept. A capacitance switched in at RFIN in low gain would bring the match back, at the price of a device on RFIN; it was not tried here.
+The extracted gate carried 1.25 pF in low gain with Cex at 12 um, against 0.93 pF on the schematic, because the amplifier's own gate wiring (185 fF) and the low-gain leaf's bottom plates and route come in. Attempt 3 showed that the path and the gate shunt cannot make up for that susceptance, and attempt 4 removes it at its cause, which the high-gain match needed as well.
+
+14.7 The modes at the five corners
+----------------------------------
+
+The figures below come from the CI run of commit 270b4a0 (`bash .ci/run` in a fresh clone with an empty HOME, 7 min 30 s on 8 cores), every leaf extracted, at the code that the trim returns in high gain. Power-down current is taken at 1.98 V and 85 C on each corner's process.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Trim code
+     - 5
+     - 4
+     - 4
+     - 9
+     - 9
+   * - Gain step (dB)
+     - 21.68
+     - 22.24
+     - 21.64
+     - 22.15
+     - 21.95
+   * - Low-gain S21 (dB)
+     - -6.76
+     - -6.60
+     - -7.47
+     - -6.43
+     - -7.09
+   * - Low-gain S11, worst in band (dB)
+     - -12.9
+     - -11.6
+     - -12.1
+     - -12.8
+     - -13.4
+   * - Low-gain input P1dB (dBm)
+     - +4.61
+     - +4.41
+     - +4.65
+     - +4.41
+     - +4.76
+   * - Low-gain NF (dB)
+     - 12.2
+     - 11.2
+     - 13.8
+     - 10.8
+     - 13.1
+   * - Low-gain supply power (mW)
+     - 7.68
+     - 6.80
+     - 6.75
+     - 8.64
+     - 8.67
+   * - RFIN DC level, high and low gain (V)
+     - 0.824, 0.807
+     - 0.874, 0.858
+     - 0.815, 0.807
+     - 0.857, 0.826
+     - 0.826, 0.804
+   * - Low-gain least mu above 100 MHz, 1 ohm feed and package
+     - 1.023, 1.022
+     - 1.025, 1.025
+     - 1.032, 1.031
+     - 1.016, 1.015
+     - 1.019, 1.018
+   * - Settling after a LOWGAIN edge, into low and into high gain (us)
+     - 0.25, 1.5
+     - 0.25, 1.5
+     - 0.25, 1.5
+     - 0.25, 1.0
+     - 0.25, 1.0
+   * - High-gain tone after a round trip less before (dB)
+     - +0.0001
+     - +0.0018
+     - +0.0034
+     - -0.0014
+     - +0.0003
+   * - Power-down supply current (uA)
+     - 0.056
+     - 0.018
+     - 0.018
+     - 0.280
+     - 0.280
+   * - Wake-up from EN, 47 pF (us)
+     - 3.5
+     - 3.5
+     - 3.5
+     - 3.0
+     - 3.0
+
+Every row is met. Three budget lines of the architecture are missed while their rows hold: low-gain NF is 10.8 to 13.8 dB against 10 dB, because the path's 50 ohm and the tank's loss sit ahead of the follower; settling back into high gain takes 1.5 us against 1 us (Section 14.3); and the power-down current at ff is 0.28 uA against 0.2 uA for the leaves other than the clamp and the decoupling, mostly the DAC's pfets with no gate drive (148 nA) and lna_mode's gates (109 nA). The RFIN DC level stays in 0.6 to 1.0 V in both gains, so neither junction conducts below +5 dBm.
+
+14.8 Crossings in low gain
+--------------------------
+
+The crossings of `make crossings` were run once in low gain, with the lowgain and stab benches (`make crossings CROSSING_BENCHES="lowgain stab"`, on commit 270b4a0's tree, every leaf extracted). Every bench ran at every crossing, and every figure stays inside the rows of the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - Gain step (dB)
+     - Low-gain S11 (dB)
+     - Low-gain P1dB (dBm)
+     - Low-gain NF (dB)
+     - Low-gain power (mW)
+     - Low-gain least mu above 100 MHz
+   * - ss, 1.98 V, -40 C
+     - 4
+     - 22.22
+     - -11.5
+     - +4.52
+     - 10.9
+     - 8.59
+     - 1.025
+   * - ff, 1.62 V, 85 C
+     - 9
+     - 21.87
+     - -13.5
+     - +4.58
+     - 13.4
+     - 6.87
+     - 1.019
+   * - ss, res and cap low, -40 C
+     - 15
+     - 22.62
+     - -12.6
+     - +4.70
+     - 11.4
+     - 7.15
+     - 1.016
+   * - ss, res and cap low, 85 C
+     - 15
+     - 21.98
+     - -13.2
+     - +4.92
+     - 14.1
+     - 7.10
+     - 1.020
+   * - ff, res and cap high, -40 C
+     - 2
+     - 21.56
+     - -12.0
+     - +4.08
+     - 10.5
+     - 8.36
+     - 1.024
+   * - ff, res and cap high, 85 C
+     - 2
+     - 21.35
+     - -12.1
+     - +4.45
+     - 12.9
+     - 8.40
+     - 1.030
+
+The high-gain least mu above 100 MHz of the same stab runs is 1.016 to 1.029.
+
+14.9 Failures on the way
+------------------------
+
+Each failure met while the modes were built is listed with its cause and fix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause and fix
+   * - Power-down current of 24 uA in the first run
+     - the bench's ideal 20 uA sink drove IREF below VSS and turned the cut-off switch on from its source; the power-down and wake benches sink the reference through an nfet mirror, as the radio does.
+   * - 4.5 uA in power-down with ICORE pulled to VSS
+     - the protection pfet's channel leaks with RFIN low at ff, 1.98 V and 85 C; ICORE, and with it the gate and RFIN, is pulled to VDD instead.
+   * - 5 uA still drawn 36 us after EN fell, with the bias lines left open
+     - the cascode gate discharged through its own diode in subthreshold; ICAS is taken to VSS in power-down.
+   * - RFIN at 1.59 V in low gain at ss_cold
+     - the stand-in diode's switch sat at ICORE's 0.86 V with no overdrive at 1.62 V and -40 C; the switch moved under the diode's source, whose channel sits at VSS.
+   * - The passive-bypass candidate drew 15 uA through its channel bias divider whenever LG and LGB differed, power-down included
+     - recorded in the comparison (Section 14.1); the chosen technique has no divider, and LGB was dropped from lna_mode.
+   * - The core's LVS found the low-gain leaf's GATE, DRAIN and LG unconnected, while DRC passed
+     - in Magic, metal painted over a via replaces the via, and a via area smaller than one cut and its border writes no cut; the core's routes paint every metal before the vias, and each via area holds one cut.
+   * - High-gain S21 0.8 dB low and the model 0.80 dB off after the low-gain leaf was placed
+     - the blocks' bottom plates and the GATE route load the gate; Cex cut to 7 um re-centres the match, and the model's core block carries the switched-off path (Section 14.5).
+   * - Low-gain S11 -7.7 dB at ss_cold on the drawn macro (CI run of commit a36977e)
+     - the extracted gate carried 1.25 pF in low gain; the same Cex cut gives -11.6 dB (Section 14.6).
+   * - The linearity bench stopped with "a product stands 10.9 dB above the numerical floor" after the low-gain leaf was placed
+     - the numerical floor now reads about 103 dB under the tones at every level instead of near -150 dBm; the floor is compared with each level's own products (22 dB at the least), not the highest floor with the lowest product.
