@@ -478,7 +478,7 @@ The model has no supply node. Nearly all of its S21 and S11 error is the couplin
 
 The figures of this datasheet come from one run of `bash .ci/run` in a fresh clone with an empty HOME, which builds the layouts and the generated files and runs `signoff run` on every configuration in signoff/. The run is named below with its verdicts.
 
-The run was made on commit COMMIT3 and took TIME3 on 8 cores, with the configurations side by side and the macro's leaves simulated with their parallel fingers merged (design notes, Section 13). Its results are listed below.
+The run was made on commit 7926df1 and took 7 min 37 s on 8 cores, with the configurations side by side and the macro's leaves simulated with their parallel fingers merged (design notes, Section 13). Its results are listed below. The run of commit 270b4a0, which differs in the linearity bench and the documents, gave the same figures, with the linearity rows not measured (design notes, Section 14.9).
 
 .. list-table::
    :header-rows: 1
@@ -505,7 +505,7 @@ The run was made on commit COMMIT3 and took TIME3 on 8 cores, with the configura
      - SIGNOFF PASS
      - DRC, LVS and the switch's on-resistance row at ss_cold, extracted
    * - signoff/lna_core.toml
-     - CORE3
+     - SIGNOFF PASS
      - DRC, LVS, the S21 row, faults 2 of 2
 
 The planted faults were caught as follows: the clamp's gate strapped to VSS by the esd bench, the pad model written as 1.61 pF by the model's S11 row, a via left out of the core's IBUF route and the via4 onto the decoupling's VSS rail left out by the core's LVS, the amplifier's Cb strap stopped short of its VSS bar by the amplifier's LVS, and the NOR that gates LOWGAIN with EN wired to the buffered EN by the power-down row. The two ground slips are seen because the leaves stand on isosub islands, which keep Magic's extraction from joining two grounds through the substrate. The items still open are the RFIN protection at 2 kV HBM (Section 4), the intermittent crash of Magic's DRC of the core, and the modes' model, Touchstone and LEF views and full characterisation, listed in signoff/pending.

@@ -1167,7 +1167,7 @@ In the CI run of commit 3d78b84, Magic's DRC of the flattened core exited with -
 
 Core dumps of four crashing runs (gdb on Magic 8.3.629, which carries its debug information) put the fault in DBSrPaintArea called from drcTile (DRCbasic.c, line 1135), on the same edge each time: the decoupling's VSS rail and MIM bottom-plate sheet, metal3 over 3 um wide, facing out at x 253.12 um from y 0.16 to 168.84 um, where the cap1 plane beside it is cut into strips by the MIM units. On that edge the met3.3d wide-spacing trigger leaves a list of one rectangle, the capm.11 trigger then finds ten, and the capm.11 rule reads the first list with the second count, so it searches a rectangle built from memory past the list's end (its top was -1876587095 in one dump). Whether that rectangle crashes depends on what the memory holds, which differs from run to run. Every run that finished was clean, the layout is legal, and a crash of the same kind is open at Magic's maintainer (RTimothyEdwards/magic issue 398, a crash in DBSrPaintArea from areaCheck with a MIM cap in sky130). The crash is Magic's, and the pending row lna_core:drc, whose reason starts with 'tool:', says what was seen. No own check stands in for a DRC; the core's LVS and every leaf's own DRC and LVS still run in every CI run.
 
-The CI run of commit e6c7c93 crashed as well (10 of 18). With the two mode leaves placed, the core's configuration ran ten times on the grown core while it was drawn, and Magic's DRC crashed in one of them (a run made beside other sign-off runs) and finished clean in the other nine, the two CI runs of this change among them (Section 14.4).
+The CI run of commit e6c7c93 crashed as well (10 of 18). With the two mode leaves placed, the core's configuration ran eleven times on the grown core, and Magic's DRC crashed in one of them (a run made beside other sign-off runs) and finished clean in the other ten, the three CI runs of this change among them (Section 14.4).
 
 13.5 Mismatch on both netlists
 ------------------------------
@@ -1405,7 +1405,7 @@ The extracted gate carried 1.25 pF in low gain with Cex at 12 um, against 0.93 p
 14.7 The modes at the five corners
 ----------------------------------
 
-The figures below come from the CI run of commit 270b4a0 (`bash .ci/run` in a fresh clone with an empty HOME, 7 min 30 s on 8 cores), every leaf extracted, at the code that the trim returns in high gain. Power-down current is taken at 1.98 V and 85 C on each corner's process.
+The figures below come from the CI run of commit 270b4a0 (`bash .ci/run` in a fresh clone with an empty HOME, 7 min 30 s on 8 cores), every leaf extracted, and the CI run of commit 7926df1 (7 min 37 s) gave the same, at the code that the trim returns in high gain. Power-down current is taken at 1.98 V and 85 C on each corner's process.
 
 .. list-table::
    :header-rows: 1
@@ -1496,6 +1496,8 @@ The figures below come from the CI run of commit 270b4a0 (`bash .ci/run` in a fr
      - 3.0
 
 Every row is met. Three budget lines of the architecture are missed while their rows hold: low-gain NF is 10.8 to 13.8 dB against 10 dB, because the path's 50 ohm and the tank's loss sit ahead of the follower; settling back into high gain takes 1.5 us against 1 us (Section 14.3); and the power-down current at ff is 0.28 uA against 0.2 uA for the leaves other than the clamp and the decoupling, mostly the DAC's pfets with no gate drive (148 nA) and lna_mode's gates (109 nA). The RFIN DC level stays in 0.6 to 1.0 V in both gains, so neither junction conducts below +5 dBm.
+
+The RFIN estimate (esd_rfin, printed) reads 12.2 to 37.2 V in the same run. Its ff_cold figure rose from 34.2 V in the CI run of commit e6c7c93, while the other corners moved by less than 0.1 V. At ff_cold the clamp path is far outside the kit's card range (Section 11.2), and the cause of the 3 V was not isolated. The low-gain path's switches are bounded by the same figure, as the bench states.
 
 14.8 Crossings in low gain
 --------------------------

@@ -21,7 +21,7 @@ komet-lna is the 2.44 GHz receive low-noise amplifier of a SKY130 wireless micro
 
 ## 1. Results
 
-The table below gives the worst figure over the five sign-off corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) from `signoff run signoff/komet_lna.toml` in a run of `bash .ci/run` in a fresh clone of commit 270b4a0 with an empty HOME, where every row passed and every configuration ended SIGNOFF PASS. The whole run took 7 min 30 s on 8 cores. Every figure is simulated with the eight leaves extracted from their drawn layouts (Magic, capacitance only) and the core's extracted wiring, beside the parts that are not drawn: the pad model, the lumped inductors, M1's gate resistance and the series resistance of the clamp's rails and of the decoupling, all computed from the layout. The leaves' parallel fingers are merged into banks, all but the clamp's (`make merged`, doc/design_notes.rst, Section 13, which holds them against Magic's finger-by-finger netlists). Rows marked model come from the Python model, built from block runs of the same extracted leaves. The package rows use the package model of Section 2, the other rows feed VDD through 1 ohm. Every row of the specification is taken with EN high and LOWGAIN low.
+The table below gives the worst figure over the five sign-off corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) from `signoff run signoff/komet_lna.toml` in a run of `bash .ci/run` in a fresh clone of commit 7926df1 with an empty HOME, where every row passed and every configuration ended SIGNOFF PASS. The whole run took 7 min 37 s on 8 cores, and a run of commit 270b4a0, which differs in the linearity bench and the documents, gave the same figures in 7 min 30 s. Every figure is simulated with the eight leaves extracted from their drawn layouts (Magic, capacitance only) and the core's extracted wiring, beside the parts that are not drawn: the pad model, the lumped inductors, M1's gate resistance and the series resistance of the clamp's rails and of the decoupling, all computed from the layout. The leaves' parallel fingers are merged into banks, all but the clamp's (`make merged`, doc/design_notes.rst, Section 13, which holds them against Magic's finger-by-finger netlists). Rows marked model come from the Python model, built from block runs of the same extracted leaves. The package rows use the package model of Section 2, the other rows feed VDD through 1 ohm. Every row of the specification is taken with EN high and LOWGAIN low.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -71,9 +71,9 @@ The modes' rows are the project's, held at the five corners on the drawn macro i
 
 The RFIN figure is an estimate, not a simulation of the junctions, because the kit's models give no junction voltage at an ampere (doc/design_notes.rst, Sections 7 and 11). It counts the contacts on both sides of each junction and the metal, misses the oxide limit and stays open in signoff/pending, which also names the decoupling's thin oxide across the clamp path and the low-gain path's switches on GATE, whose oxide the same estimate bounds.
 
-The same run prints the datasheet's figures beyond the specification, at tt and code 5: S22 -7.0 dB and S12 -50.4 dB, and at every corner the supply current settles within 0.56 us of the end of a 10 us ramp (47 pF block) and within 1.64 us of a trim code step. The input P1dB is -17.5 dBm and IIP3 -5.8 dBm at tt and code 5 (linearity bench). The datasheet is doc/datasheet.rst, with its plots in doc/plots/ and the model's gain, S11 and NF against code at three temperatures in doc/records/.
+The same run prints the datasheet's figures beyond the specification, at tt and code 5: S22 -7.0 dB and S12 -50.4 dB, and at every corner the supply current settles within 0.56 us of the end of a 10 us ramp (47 pF block) and within 1.64 us of a trim code step. The input P1dB is -17.5 dBm and IIP3 -5.8 dBm at tt and code 5 (linearity bench of the same run). The datasheet is doc/datasheet.rst, with its plots in doc/plots/ and the model's gain, S11 and NF against code at three temperatures in doc/records/.
 
-Each drawn block has its own configuration, with zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and one row on the block alone, simulated on its extraction at the five corners (the low-gain leaf's at ss_cold alone), all from the same CI run. Magic's DRC of the core finished in that run and in every other run of this change but one of ten, whose crash is Magic's own (a 'tool:' row in signoff/pending, doc/design_notes.rst, Section 13.4).
+Each drawn block has its own configuration, with zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and one row on the block alone, simulated on its extraction at the five corners (the low-gain leaf's at ss_cold alone), all from the same CI run. Magic's DRC of the core finished in that run and in every other run of the grown core but one of eleven, whose crash is Magic's own (a 'tool:' row in signoff/pending, doc/design_notes.rst, Section 13.4).
 
 | Configuration | Row | Limit | Worst | Where |
 |---|---|---|---|---|
@@ -141,7 +141,7 @@ python3 -m pip install -r requirements.txt && python3 -m pytest -q
 make signoff
 ```
 
-`make signoff` builds the layouts and the merged netlists into build/ first (`make layout merged`). `bash .ci/run` does all of it, as CI does, with the configurations run side by side. It took 7 min 30 s on 8 cores in the run of the results table; the slowest single bench runs were the LOWGAIN edge bench, about 80 s a corner, and the EN wake-up bench, about 70 s (read from the times of their run folders' files). One bench at one corner runs with `make sim BENCH=rf CORNER=ss_hot`. Other targets are listed below.
+`make signoff` builds the layouts and the merged netlists into build/ first (`make layout merged`). `bash .ci/run` does all of it, as CI does, with the configurations run side by side. It took 7 min 37 s on 8 cores in the run of the results table; the slowest single bench runs were the LOWGAIN edge bench, about 80 s a corner, and the EN wake-up bench, about 70 s (read from the times of their run folders' files). One bench at one corner runs with `make sim BENCH=rf CORNER=ss_hot`. Other targets are listed below.
 
 | Target | Does |
 |---|---|
