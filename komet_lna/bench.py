@@ -170,13 +170,6 @@ def set_code(name, code, vdd):
                    for bit, level in enumerate(code_bits(code)))
 
 
-def set_lowgain(name, lowgain, vdd):
-    """Control line that moves a part to low gain (1) or high gain (0)."""
-    if lowgain not in (0, 1):
-        raise BenchError(f"LOWGAIN must be 0 or 1, not {lowgain!r}")
-    return f"alter vlowgain_{name} dc={vdd * lowgain:g}\n"
-
-
 def supply(vdd_expression="{vdd}"):
     return f"vsup  supply  0  dc {vdd_expression}\nrsup  supply  vdd  1\n"
 
