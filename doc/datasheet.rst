@@ -68,7 +68,7 @@ The macro is the subcircuit komet_lna in cells/komet_lna.sp, and its pins are li
      - Bias reference, 20 uA sunk from the pin. The sink must work down to 0.2 V.
    * - TRIM0 to TRIM3
      - input
-     - Trim code, TRIM3 the most significant bit, CMOS levels from VDD. Static in operation.
+     - Trim code, TRIM3 the most significant bit, CMOS levels from VDD, at VSS or VDD for the power-down figure. Static in operation.
    * - EN
      - input
      - Enable, CMOS levels from VDD, high in operation. Low powers the macro down: the reference is cut off from IREF and every bias current stops.
@@ -613,4 +613,4 @@ In power-down the reference is cut off from IREF, the DAC's mirror gate line and
      - at most 5
      - wake
 
-The power-down figure is simulated with the reference sink as an nfet mirror, which leaves the pin once the macro cuts it off, and adds 0.8 pA for the decoupling's gate tunnelling, which the kit's cards do not carry (an estimate from BSIM4's default gate tunnelling parameters, design notes, Section 10.1). The settling and wake-up figures are read in tone windows 0.25 and 0.5 us apart, so each is the time of the first window from which the tone stays within 0.5 dB. Low gain is for strong signals only: its noise figure is that of a passive path in front of the follower. The model, Touchstone and LEF views of the modes and their full characterisation against code, temperature and supply are not made yet (signoff/pending).
+The power-down figure is simulated with the reference sink as an nfet mirror, which leaves the pin once the macro cuts it off, and adds 0.8 pA for the decoupling's gate tunnelling, which the kit's cards do not carry (an estimate from BSIM4's default gate tunnelling parameters, design notes, Section 10.1). It holds with LOWGAIN and TRIM0 to TRIM3 at VSS or VDD. A pin held high below VDD draws more current through its input inverter, and with the four TRIM pins 0.2 V below VDD the power-down current misses its 1 uA limit. The settling and wake-up figures are read in tone windows 0.25 and 0.5 us apart, so each is the time of the first window from which the tone stays within 0.5 dB. Low gain is for strong signals only: its noise figure is that of a passive path in front of the follower. The model, Touchstone and LEF views of the modes and their full characterisation against code, temperature and supply are not made yet (signoff/pending).

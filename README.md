@@ -56,7 +56,7 @@ The modes' rows are the project's, held at the five corners on the drawn macro i
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Supply current with EN low, 1.98 V and 85 C, decoupling estimate added (powerdown) | at most 1 uA | 0.28 uA | ff | extracted, plus estimate |
+| Supply current with EN low, 1.98 V and 85 C, LOWGAIN and TRIM0 to TRIM3 at VSS or VDD, decoupling estimate added (powerdown) | at most 1 uA | 0.28 uA | ff | extracted, plus estimate |
 | Wake-up from an EN edge to within 0.5 dB, 47 pF block (wake) | at most 5 us | 3.5 us | tt, ss | extracted |
 | Gain step, high-gain S21 after trim less low-gain S21 (lowgain) | 16 to 24 dB | 21.64 to 22.24 dB | ss_hot, ss_cold | extracted |
 | Low-gain input P1dB at 2.44 GHz (lowgain) | at least 0 dBm | +4.41 dBm | ff_cold | extracted |
@@ -103,12 +103,12 @@ The macro is cells/komet_lna.sp (subckt komet_lna).
 | RFIN | RF input, at the gate bias of the input device; AC-couple with 47 pF or less |
 | RFOUT | RF output, AC-coupled, drives a 50 ohm load |
 | IREF | bias reference, 20 uA sunk from the pin; the sink must work down to 0.2 V |
-| TRIM0 to TRIM3 | trim code, TRIM3 the MSB, CMOS levels from VDD |
+| TRIM0 to TRIM3 | trim code, TRIM3 the MSB, CMOS levels from VDD, at VSS or VDD for the power-down figure |
 | EN | enable, CMOS levels from VDD; low powers the macro down |
 | LOWGAIN | low-gain mode, CMOS levels from VDD, high for low gain; ignored while EN is low |
 | VDD, VSS | 1.62 to 1.98 V supply, bond-wired (package model below) |
 
-EN low powers the macro down to 0.28 uA at most (1.98 V, 85 C), and after EN rises the gain is within 0.5 dB of its final value in 3.5 us with a 47 pF block. LOWGAIN high gives 21.6 to 22.2 dB less gain and an input P1dB of +4.4 dBm or more, and the gain settles within 1.5 us of either edge. The trim is done in high gain, and its code serves both modes (doc/datasheet.rst, Section 12). After power-up or a code change the gate settles with the time constant of its 12.9 kohm bias resistor and the coupling capacitor, and the supply current settles within 1.40 us of a code step with 22 pF (doc/datasheet.rst, Section 7). The production trim is in komet_lna/trim.py. The tester reads S21 at 2.44 GHz, 25 C and 1.80 V at codes 1 and 12, and the procedure returns the code:
+EN low powers the macro down to 0.28 uA at most (1.98 V, 85 C, with LOWGAIN and TRIM0 to TRIM3 at VSS or VDD), and after EN rises the gain is within 0.5 dB of its final value in 3.5 us with a 47 pF block. LOWGAIN high gives 21.6 to 22.2 dB less gain and an input P1dB of +4.4 dBm or more, and the gain settles within 1.5 us of either edge. The trim is done in high gain, and its code serves both modes (doc/datasheet.rst, Section 12). After power-up or a code change the gate settles with the time constant of its 12.9 kohm bias resistor and the coupling capacitor, and the supply current settles within 1.40 us of a code step with 22 pF (doc/datasheet.rst, Section 7). The production trim is in komet_lna/trim.py. The tester reads S21 at 2.44 GHz, 25 C and 1.80 V at codes 1 and 12, and the procedure returns the code:
 
 ```
 python3 -m komet_lna.trim 1=13.22 12=16.09
