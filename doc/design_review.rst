@@ -402,8 +402,8 @@ The package and modes sections of the plan were read by a reviewer who had no pa
      - The row holds at least 1 from 100 MHz, on the 1 ohm feed and in the package.
      - lowgain_stability and package_lowgain_mu rows at codes 0 and 15
    * - D6
-     - Power-down current was stated for any CMOS level; a pin 0.2 V below VDD conducts through its input inverter.
+     - Found after the build: power-down current stated for any CMOS level; pins 0.2 V below VDD open their inverters' pfets.
      - moderate
      - documented
      - Datasheet and README name LOWGAIN and TRIM at VSS or VDD.
-     - none; the bench holds high pins at VDD
+     - none; bench holds high pins at VDD
